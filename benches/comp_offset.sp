@@ -1,0 +1,182 @@
+comp_offset: input offset and decision time of the decision path (S5, S6, both hold caps, sa_comp)
+* A source standing for the integrator output (1 kohm) is stored on vhold by S5 (hold), then moved
+* by a differential step and stored on vsamp by S6 (samp); the strobe fires with both caps isolated.
+* Each decision: hold in ticks 1..3, the source moves, samp in ticks 4..6, strobe in tick 7, the source
+* returns in tick 8 (the channel's store and sample cycles, pressed into one 9-tick period).
+* 1. Search: the step walks up a staircase over successive decisions. offset_mv is the step
+*    (vsamp - vhold as applied at the source) at which cmp turns from 0 to 1, midway between the
+*    last 0 and the first 1, within the staircase's 0.25 mV. The staircase spans -6..+6 mV (more than
+*    6 sigma); an offset beyond it reads -6.125 or +6.125, never a failed measure.
+* 2. Decision time: three more decisions at offset -1 mV, +1 mV, -1 mV; decision_ns is the longer
+*    of the two cmp edges, from the strobe's rise to cmp at half supply; an edge that never comes
+*    reads 400 ns.
+* reltol 1e-4: at the default 1e-3, decisions within 0.25 mV of the threshold came out in either order
+* at ff (cmp changed three times on the staircase); 1e-5 and 1e-6 give the same offsets as 1e-4.
+* Other common modes: --at v0=0.5 (or 1.1). Known-answer check: --at dplant=0.002 moves offset_mv by
+* -2 mV (the extra step is applied at the source, so the flip comes 2 mV lower on the staircase).
+* Switch and strobe drives: kit inverters fed through 1 kohm with 1 ns edges; cmp drives a kit
+* inverter. Prints offset_mv and decision_ns.
+
+.param v0=0.8                 $ level of the source (integrator start level, vcm)
+.param tick=500n              $ controller tick
+.param dplant=0               $ known-answer check: extra step at the source, not in the staircase
+.option reltol=1e-4
+.csparam v0={v0}
+.csparam tick={tick}
+.csparam dplant={dplant}
+.csparam vsup={vdd}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* source standing for the integrator output, 1 kohm source impedance; waveform set in .control
+vsrc src 0 pwl(0 {v0} 1u {v0})
+rsrc src vo 1k
+
+* drives: pulse -> 1 kohm -> kit inverter (en_b) -> kit inverter (en)
+vhs hs 0 pulse(0 {vdd} {tick} 1n 1n {2*tick} {9*tick})
+rhs hs hs_i 1k
+xih1 hs_i vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
+xih2 hold_b vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+vss_s ss 0 pulse(0 {vdd} {4*tick} 1n 1n {2*tick} {9*tick})
+rss ss ss_i 1k
+xis1 ss_i vss vss vdd vdd samp_b sky130_fd_sc_hd__inv_1
+xis2 samp_b vss vss vdd vdd samp sky130_fd_sc_hd__inv_1
+vst st 0 pulse(0 {vdd} {7*tick} 1n 1n {tick} {9*tick})
+rst st st_i 1k
+xit1 st_i vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_1
+xit2 strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
+
+* S5 and S6 (b, the low-leakage side, on the caps) and their 1 pF MIM caps (2 fF/um2 x (22.2 + 0.15)^2 um2),
+* top plates on the held nodes
+xs5 vo vhold hold hold_b vdd vss tgate
+xs6 vo vsamp samp samp_b vdd vss tgate
+xch vhold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcs vsamp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+xcomp vsamp vhold strobe cmp vdd vss sa_comp
+* next stage: a kit inverter
+xiload cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__inv_1
+
+.control
+* constants first: vectors made after a tran belong to its plot and are gone after the next one
+let tk = tick
+let tp = 9*tk
+let vh = 0.5*vsup
+let tlin = tk/4
+let tfine = 0.2n
+let tmx = 5n
+let od = 1m
+let nwin = floor(400n/tfine)
+* ---- 1. staircase: nstep decisions from -range in steps of dstep (volts)
+let range = 6m
+let dstep = 0.25m
+let nstep = 49
+let w = vector(2 + 8*nstep)
+let w[0] = 0
+let w[1] = v0
+let k = 0
+while k < nstep
+  let t0 = k*tp
+  let st = -range + k*dstep + dplant
+  let j = 2 + 8*k
+  let w[j] = t0 + 3.25*tk
+  let w[j+1] = v0
+  let w[j+2] = t0 + 3.25*tk + 10n
+  let w[j+3] = v0 + st
+  let w[j+4] = t0 + 8.5*tk
+  let w[j+5] = v0 + st
+  let w[j+6] = t0 + 8.5*tk + 10n
+  let w[j+7] = v0
+  let k = k + 1
+end
+alter @vsrc[pwl] = w
+save cmp strobe
+let tstop = nstep*tp
+tran $&tlin $&tstop
+linearize cmp
+* cmp is read in tick 8 of each decision, after the strobe
+let n0 = 0
+let nflip = 0
+let prev = 0
+let k = 0
+while k < nstep
+  let c = v(cmp)[floor((k*tp + 8.75*tk)/tlin + 0.5)]
+  let b = 0
+  if c > vh
+    let b = 1
+  else
+    let n0 = n0 + 1
+  end
+  if k > 0
+    if b <> prev
+      let nflip = nflip + 1
+    end
+  end
+  let prev = b
+  let k = k + 1
+end
+let off = -range + (n0 - 0.5)*dstep
+let offmv = off*1000
+echo "comp_offset: $&n0 of $&nstep decisions gave 0; cmp changed $&nflip times (1 on a clean staircase)"
+set offset_found = "$&off"
+set offset_mv_found = "$&offmv"
+* ---- 2. decision time at 1 mV either side of the offset found
+setplot const
+let off = $offset_found
+let w2 = vector(2 + 8*3)
+let w2[0] = 0
+let w2[1] = v0
+let k = 0
+while k < 3
+  let t0 = k*tp
+  let st = off + dplant - od
+  if k = 1
+    let st = off + dplant + od
+  end
+  let j = 2 + 8*k
+  let w2[j] = t0 + 3.25*tk
+  let w2[j+1] = v0
+  let w2[j+2] = t0 + 3.25*tk + 10n
+  let w2[j+3] = v0 + st
+  let w2[j+4] = t0 + 8.5*tk
+  let w2[j+5] = v0 + st
+  let w2[j+6] = t0 + 8.5*tk + 10n
+  let w2[j+7] = v0
+  let k = k + 1
+end
+alter @vsrc[pwl] = w2
+let tstop2 = 3*tp
+tran $&tfine $&tstop2 0 $&tmx
+linearize cmp strobe
+* time above half supply in a 400 ns window from the strobe's rise: strobe and cmp (rising edge),
+* cmp below half supply (falling edge); the decision time is the window less the time after the edge
+let nwin = floor(400n/tfine)
+let i1 = floor((tp + 7*tk)/tfine)
+let i2 = i1 + nwin
+let seg_s = v(strobe)[i1,i2]
+let seg_c = v(cmp)[i1,i2]
+let above = seg_s gt vh
+let ns1 = mean(above)*length(above)
+let above = seg_c gt vh
+let nc1 = mean(above)*length(above)
+let trise = (ns1 - nc1)*tfine
+let i1 = floor((2*tp + 7*tk)/tfine)
+let i2 = i1 + nwin
+let seg_s = v(strobe)[i1,i2]
+let seg_c = v(cmp)[i1,i2]
+let above = seg_s gt vh
+let ns2 = mean(above)*length(above)
+let below = seg_c lt vh
+let nc2 = mean(below)*length(below)
+let tfall = (ns2 - nc2)*tfine
+let tdec = trise
+if tfall > tdec
+  let tdec = tfall
+end
+let tdecns = tdec*1e9
+echo "comp_offset: cmp rises $&trise s, falls $&tfall s after the strobe at 1 mV overdrive"
+echo "offset_mv = $offset_mv_found"
+echo "decision_ns = $&tdecns"
+.endc
+.end

@@ -1,0 +1,54 @@
+* power: average supply power of the whole channel at 50 kS/s, bench reference excluded.
+* The controller is its synthesised netlist as the kit's cells (build/ctrl/ullint_ctrl_gates.spice,
+* made by `make rtl`) on the same supply, measured apart by its own ammeter (DR-3).
+* Normal mode (cal_en = 0), vin = vcm + 10 mV; the average is taken over 10 samples (200 us) from the
+* start of the 4th cycle after reset release.
+*   power_uw = vdd x (I_analog + I_logic), power_logic_uw = vdd x I_logic, power_analog_uw likewise.
+.include ../spice/ullint_analog.spice
+.include ../build/ctrl/ullint_ctrl_gates.spice
+.param vcmv=0.8
+.param t0=75u t1=275u
+
+vsup  vsup 0 {vdd}
+* ammeters: analog level (with its switch drivers) and logic (controller and input buffers)
+vama  vsup vdda 0
+vaml  vsup vddl 0
+vcm   vcm_s 0 {vcmv}
+rcm   vcm_s vcm 1k
+vin   vin_s 0 {vcmv+0.01}
+rin   vin_s vin 1k
+vref  vref 0 {vdd}
+iref  vref iref 1u
+vclk  clk_s 0 pulse(0 {vdd} 2u 2n 2n 248n 500n)
+rclk  clk_s clk 1k
+vrst  rst_s 0 pwl(0 0 5.1u 0 5.102u {vdd})
+rrst  rst_s rst_n 1k
+vcal  cal_s 0 0
+rcal  cal_s cal_en 1k
+vclr  clr_s 0 0
+rclr  clr_s clr 1k
+
+* input buffers as in ullint.spice, on the logic supply
+xica  clk    0 0 vddl vddl clk_b  sky130_fd_sc_hd__inv_1
+xicb  clk_b  0 0 vddl vddl clk_i  sky130_fd_sc_hd__inv_1
+xira  rst_n  0 0 vddl vddl rstn_b sky130_fd_sc_hd__inv_1
+xirb  rstn_b 0 0 vddl vddl rstn_i sky130_fd_sc_hd__inv_1
+xiea  cal_en 0 0 vddl vddl cal_b  sky130_fd_sc_hd__inv_1
+xieb  cal_b  0 0 vddl vddl cal_i  sky130_fd_sc_hd__inv_1
+xila  clr    0 0 vddl vddl clr_b  sky130_fd_sc_hd__inv_1
+xilb  clr_b  0 0 vddl vddl clr_i  sky130_fd_sc_hd__inv_1
+xctrl clk_i rstn_i cal_i clr_i cmp p1 p1_in p2 p2_cm rst_int hold samp bp_en bn_en strobe
++ t5 t4 t3 t2 t1 t0 done vout_valid vddl 0 ullint_ctrl_gates
+xana  vin vcm vout iref p1 p1_in p2 p2_cm rst_int hold samp bp_en bn_en strobe
++ t5 t4 t3 t2 t1 t0 cmp vdda 0 ullint_analog
+* next stage: 2 pF
+xcl1  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.meas tran ia avg i(vama) from={t0} to={t1}
+.meas tran il avg i(vaml) from={t0} to={t1}
+.meas tran power_analog_uw param='-1e6*vdd*ia'
+.meas tran power_logic_uw param='-1e6*vdd*il'
+.meas tran power_uw param='-1e6*vdd*(ia+il)'
+.tran 10n 276u
+.end

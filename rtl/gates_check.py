@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Check of the controller's kit-cell netlist in ngspice, and the controller's timing table.
+
+Generates a deck in DIR/gates_check/ that runs ullint_ctrl_gates (DIR/ullint_ctrl_gates.spice) with
+the kit's models (typical, 1.8 V, 27 C): clk and inputs through 1 kohm with 2 ns edges, a kit
+inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output as the switch drivers load
+it, rst_n released, cal_en = 0, a clr request in cycle 3. Every output is compared in the middle
+of every tick with the timing table below; the run prints the mismatches, the run time per 20 us
+sample and the controller's average supply current and power over normal cycles.
+
+expected_outputs() is the timing table of rtl/ullint_ctrl.sv written out per cycle and tick; the
+d_cosim test in tests/test_ctrl.py uses it too.
+
+usage: gates_check.py [--dir build/ctrl] [--pdk-root $PDK_ROOT]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+
+TICK = 500e-9              # s, one clk period
+TICKS = 40                 # ticks a sample
+CAL_END = 195              # first cycle with done high when cal_en = 1
+OUTPUTS = ["p1", "p1_in", "p2", "p2_cm", "rst_int", "hold", "samp", "bp_en", "bn_en", "strobe",
+           "t5", "t4", "t3", "t2", "t1", "t0", "done", "vout_valid"]
+RESET_OUT = dict.fromkeys(OUTPUTS, 0) | {"p1": 1, "p2_cm": 1, "rst_int": 1, "t5": 1}
+
+
+def cycle_kind(n, cal_en, clr_cycles=()):
+    """Kind of cycle n (cycle 0 starts at the third clock edge after rst_n rises) and whether it
+    runs in calibration mode (p2_cm held on, p1_in off)."""
+    if n == 0:
+        return "start", True
+    if n == 1:
+        return "reset", bool(cal_en)
+    if cal_en and n <= 193:
+        j = (n - 2) % 32
+        kind = {0: "reset", 1: "store", 31: "decide"}.get(j, "integrate")
+        return kind, True
+    if cal_en and n == 194:
+        return "reset", False          # final reset, normal mode
+    if n in clr_cycles:
+        return "reset", False
+    return "normal", False
+
+
+def expected_outputs(n, k, cal_en, codes=(32,), clr_cycles=()):
+    """Expected output levels (0/1) in the middle of tick k of cycle n.
+    codes[m] is the trim code after m decisions (codes[0] = 32); decision m is made at the edge
+    into tick 6 of cycle 33 + 32 m."""
+    if n < 0:
+        return dict(RESET_OUT)
+    kind, calm = cycle_kind(n, cal_en, clr_cycles)
+    start = kind == "start"
+    decisions = sum(1 for m in range(6) if cal_en and (n > 33 + 32 * m or (n == 33 + 32 * m and k >= 6)))
+    code = codes[min(decisions, len(codes) - 1)]
+    bias = int(k <= 4)
+    out = {
+        "p1": int(start or 6 <= k <= 37),
+        "p1_in": int(not (start or calm) and 6 <= k <= 38),
+        "p2": int(kind in ("normal", "integrate", "decide") and 1 <= k <= 3),
+        "p2_cm": int(start or calm or 1 <= k <= 4),
+        "rst_int": int(start or (kind == "reset" and 1 <= k <= 4)),
+        "hold": int(kind == "store" and 1 <= k <= 2),
+        "samp": int(kind == "decide" and 1 <= k <= 2),
+        "bp_en": bias,
+        "bn_en": bias,
+        "strobe": int(kind in ("normal", "decide") and k == 4),
+        "done": int(bool(cal_en) and n >= CAL_END),
+        "vout_valid": int(not start and 2 <= k <= 4),
+    }
+    for b in range(6):
+        out[f"t{b}"] = (code >> b) & 1
+    return out
+
+
+def read_wrdata(path, names):
+    """Rows of (time, {name: value}) from ngspice wrdata with wr_singlescale."""
+    rows = []
+    with open(path) as f:
+        for line in f:
+            fields = line.split()
+            if not fields:
+                continue
+            vals = [float(x) for x in fields]
+            if len(vals) != len(names) + 1:
+                raise ValueError(f"{path}: {len(vals)} columns, expected {len(names) + 1}")
+            rows.append((vals[0], dict(zip(names, vals[1:]))))
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return rows
+
+
+def sample(rows, t):
+    """Values at the data row nearest to t (rows in time order)."""
+    if t < rows[0][0] or t > rows[-1][0]:
+        raise ValueError(f"time {t} outside the data")
+    lo, hi = 0, len(rows) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if rows[mid][0] <= t:
+            lo = mid
+        else:
+            hi = mid
+    return rows[lo][1] if t - rows[lo][0] <= rows[hi][0] - t else rows[hi][1]
+
+
+def compare(rows, t0, cycles, vdd, cal_en, codes=(32,), clr_cycles=()):
+    """Mismatches of the logic levels (threshold vdd/2) against the table, in the middle of every
+    tick from cycle 0 to `cycles` - 1. t0 is the time of the edge that starts cycle 0."""
+    bad = []
+    for n in range(cycles):
+        for k in range(TICKS):
+            t = t0 + (n * TICKS + k + 0.5) * TICK
+            got = sample(rows, t)
+            want = expected_outputs(n, k, cal_en, codes, clr_cycles)
+            for name in OUTPUTS:
+                v = got[name]
+                level = 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else None
+                if level != want[name]:
+                    bad.append((n, k, name, v, want[name]))
+    return bad
+
+
+DECK = """ullint_ctrl_gates check: kit cells, tt, 1.8 V, 27 C
+.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
+.include {gates}
+{inv_cell}
+.param vdd={vdd}
+.temp 27
+vdd vdd 0 {{vdd}}
+vdl vdl 0 {{vdd}}
+vss vss 0 0
+* inputs through 1 kohm, 2 ns edges; clk rises at 250 ns + i x 500 ns
+vclk clks 0 pulse(0 {{vdd}} 249n 2n 2n 248n 500n)
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 {t_rel} 0 {t_rel2} {{vdd}})
+rrst rsts rst_n 1k
+vcal cals 0 {cal_level}
+rcal cals cal_en 1k
+vclr clrs 0 pwl({clr_pwl})
+rclr clrs clr 1k
+vcmp cmps 0 0
+rcmp cmps cmp 1k
+x1 clk rst_n cal_en clr cmp {ports} vdd vss ullint_ctrl_gates
+* each output drives a kit inverter, as the switch drivers do (own supply vdl)
+{loads}
+.control
+set num_threads=1
+* with the default trtol = 7 the time step runs over the gated clocks' falling edges (they are
+* no breakpoints) and flip-flops on them take a new state there; trtol = 1 resolves them
+option trtol=1
+tran {step} {stop}
+rusage all
+meas tran iavg avg i(vdd) from={m_from} to={m_to}
+let p_clk = -v(clks)*i(vclk)
+meas tran pclk avg p_clk from={m_from} to={m_to}
+print iavg pclk
+linearize {ports}
+set wr_singlescale
+wrdata {data} {ports}
+.endc
+.end
+"""
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--dir", default="build/ctrl")
+    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    ap.add_argument("--pdk", default=os.environ.get("PDK", "sky130A"))
+    ap.add_argument("--cycles", type=int, default=7, help="cycles after release (clr in cycle 3)")
+    ap.add_argument("--step", default="50n", help="transient step, also the largest time step")
+    ap.add_argument("--work", default="gates_check", help="run folder under DIR")
+    args = ap.parse_args(argv)
+
+    gates = os.path.abspath(os.path.join(args.dir, "ullint_ctrl_gates.spice"))
+    if not os.path.isfile(gates):
+        print(f"gates_check: {gates} missing (make rtl)", file=sys.stderr)
+        return 1
+    pdk = os.path.join(args.pdk_root, args.pdk)
+    cells = os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    work = os.path.abspath(os.path.join(args.dir, args.work))
+    os.makedirs(work, exist_ok=True)
+
+    vdd = 1.8
+    cycles = args.cycles
+    t_rel = 1.1e-6                     # rst_n rises between clock edges
+    t0 = 250e-9 + 4 * TICK             # edges at 1.25, 1.75 us sync; 2.25 us starts cycle 0
+    clr_at = t0 + (3 * TICKS + 12.3) * TICK     # clr high for one clock in cycle 3
+    clr_pwl = f"0 0 {clr_at:.9g} 0 {clr_at + 2e-9:.9g} {vdd} {clr_at + TICK:.9g} {vdd} {clr_at + TICK + 2e-9:.9g} 0"
+    stop = t0 + cycles * TICKS * TICK + TICK
+    m_from, m_to = t0 + 2 * TICKS * TICK, t0 + 3 * TICKS * TICK     # cycle 2, normal, one sample
+    data = os.path.join(work, "outputs.txt")
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from gates2spice import kit_cells
+    inv_cell = "* the load cell, copied unchanged from the kit's SPICE file\n" + kit_cells(cells)[1]["sky130_fd_sc_hd__inv_1"]
+    loads = "\n".join(f"xl_{p} {p} vss vss vdl vdl {p}_b sky130_fd_sc_hd__inv_1" for p in OUTPUTS)
+    deck = DECK.format(pdk=pdk, gates=gates, inv_cell=inv_cell, vdd=vdd, t_rel=f"{t_rel:.9g}",
+                       t_rel2=f"{t_rel + 2e-9:.9g}", cal_level=0, clr_pwl=clr_pwl,
+                       ports=" ".join(OUTPUTS), loads=loads, step=args.step, stop=f"{stop:.9g}",
+                       m_from=f"{m_from:.9g}", m_to=f"{m_to:.9g}", data=data)
+    deck_path = os.path.join(work, "gates_check.sp")
+    with open(deck_path, "w") as f:
+        f.write(deck)
+    if os.path.exists(data):
+        os.remove(data)
+
+    start = time.time()
+    run = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, cwd=work)
+    wall = time.time() - start
+    log = run.stdout + run.stderr
+    with open(os.path.join(work, "gates_check.log"), "w") as f:
+        f.write(log)
+    if run.returncode != 0 or not os.path.exists(data):
+        print(f"gates_check: ngspice failed (see {work}/gates_check.log)", file=sys.stderr)
+        return 1
+    meas = dict(re.findall(r"^(iavg|pclk)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    ttime = re.search(r"Total analysis time.*?=\s*([0-9.]+)", log)
+    if set(meas) != {"iavg", "pclk"} or not ttime:
+        print("gates_check: measurements missing from the ngspice log", file=sys.stderr)
+        return 1
+
+    rows = read_wrdata(data, OUTPUTS)
+    bad = compare(rows, t0, cycles, vdd, cal_en=0, clr_cycles=(4,))
+    for n, k, name, v, want in bad[:20]:
+        print(f"MISMATCH cycle {n} tick {k}: {name} = {v:.3f} V, expected {want}")
+    iavg = -float(meas["iavg"])
+    samples = (stop - 0.0) / (TICKS * TICK)
+    print(f"gates_mismatches = {len(bad)}")
+    print(f"gates_checked_points = {cycles * TICKS * len(OUTPUTS)}")
+    print(f"gates_idd_ua = {iavg * 1e6:.4f}")
+    print(f"gates_power_uw = {iavg * vdd * 1e6:.4f}")
+    print(f"gates_clk_input_power_uw = {float(meas['pclk']) * 1e6:.4f}")
+    print(f"gates_analysis_s = {float(ttime.group(1)):.2f}")
+    print(f"gates_s_per_sample = {float(ttime.group(1)) / samples:.2f}")
+    print(f"gates_wall_s = {wall:.1f}")
+    return 0 if not bad else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

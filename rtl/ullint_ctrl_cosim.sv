@@ -1,0 +1,25 @@
+`timescale 1ns / 1ps
+// ullint_ctrl_cosim: ullint_ctrl with one input vector and one output vector, the top module of
+// the Icarus build that ngspice's d_cosim runs (spice/ctrl_cosim.spice).
+// d_cosim hands over the vector's bits most significant first, in the order of the instance's
+// port list:
+//   din  = {clk, rst_n, cal_en, clr, cmp}
+//   dout = {p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe,
+//           trim[5], trim[4], trim[3], trim[2], trim[1], trim[0], done, vout_valid}
+module ullint_ctrl_cosim (
+    input  logic [4:0]  din,
+    output logic [17:0] dout
+);
+  logic p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe, done, vout_valid;
+  logic [5:0] trim;
+
+  ullint_ctrl u_ctrl (
+      .clk(din[4]), .rst_n(din[3]), .cal_en(din[2]), .clr(din[1]), .cmp(din[0]),
+      .p1(p1), .p1_in(p1_in), .p2(p2), .p2_cm(p2_cm), .rst_int(rst_int), .hold(hold),
+      .samp(samp), .bp_en(bp_en), .bn_en(bn_en), .strobe(strobe), .trim(trim), .done(done),
+      .vout_valid(vout_valid)
+  );
+
+  assign dout = {p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe, trim, done,
+                 vout_valid};
+endmodule

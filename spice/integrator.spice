@@ -1,0 +1,79 @@
+* integrator: stray-insensitive switched-capacitor integrator of ullint (upper level, hand-written SPICE).
+*
+* vout[n+1] = vout[n] + (Cs/Ci) (vin - vcm + Vos), Cs = 1 pF, Ci = 4 pF (non-inverting).
+* p1:  S1 (p1_in) puts vin on Cs's left plate, S4 (p1) puts vcm on its right plate.
+* p2:  S2 (p2_cm) puts vcm on the left plate, S3 (p2) joins the right plate to the summing node.
+* rst_int closes the reset T-switch (sum to vout, unity feedback); while it is open the T's middle
+* node sits on vcm, so the leakage across the open T comes from a node at the summing node's level.
+* Every control arrives as one logic wire from the controller and is buffered here by two kit
+* inverters, which give both polarities with real edges; the trim bits likewise.
+* Capacitors are cap_mim_m3_1 units of 1 pF (W = L = 22.2 um: (22.2 + 0.15)^2 x 2 fF/um2 = 1.0 pF),
+* top plate (c0) on the summing-node side, bottom plate (c1) on a driven node.
+* Wire loads and the MIM bottom plates' capacitance to substrate are estimates (C*_w), to be
+* replaced by extraction.
+.subckt integrator vin vcm vout iref p1 p1_in p2 p2_cm rst_int bp_en bn_en t5 t4 t3 t2 t1 t0 vdd vss
+
+* --- drivers: in -> inv -> x_b -> inv -> x (kit cells, inv_1: a few fF of switch gates each)
+xd1a  p1     vss vss vdd vdd p1_b    sky130_fd_sc_hd__inv_1
+xd1b  p1_b   vss vss vdd vdd p1_d    sky130_fd_sc_hd__inv_1
+xd2a  p1_in  vss vss vdd vdd p1i_b   sky130_fd_sc_hd__inv_1
+xd2b  p1i_b  vss vss vdd vdd p1i_d   sky130_fd_sc_hd__inv_1
+xd3a  p2     vss vss vdd vdd p2_b    sky130_fd_sc_hd__inv_1
+xd3b  p2_b   vss vss vdd vdd p2_d    sky130_fd_sc_hd__inv_1
+xd4a  p2_cm  vss vss vdd vdd p2c_b   sky130_fd_sc_hd__inv_1
+xd4b  p2c_b  vss vss vdd vdd p2c_d   sky130_fd_sc_hd__inv_1
+xd5a  rst_int vss vss vdd vdd rst_b  sky130_fd_sc_hd__inv_1
+xd5b  rst_b  vss vss vdd vdd rst_d   sky130_fd_sc_hd__inv_1
+* bias pulses: the enables drive the bias switches' gates (larger than a tgate's), so inv_2 last
+xd6a  bp_en  vss vss vdd vdd bp_b    sky130_fd_sc_hd__inv_1
+xd6b  bp_b   vss vss vdd vdd bp_d    sky130_fd_sc_hd__inv_2
+xd7a  bn_en  vss vss vdd vdd bn_b    sky130_fd_sc_hd__inv_1
+xd7b  bn_b   vss vss vdd vdd bn_d    sky130_fd_sc_hd__inv_2
+* trim bits: static between decisions
+xt5a  t5 vss vss vdd vdd t5_b sky130_fd_sc_hd__inv_1
+xt5b  t5_b vss vss vdd vdd t5_d sky130_fd_sc_hd__inv_1
+xt4a  t4 vss vss vdd vdd t4_b sky130_fd_sc_hd__inv_1
+xt4b  t4_b vss vss vdd vdd t4_d sky130_fd_sc_hd__inv_1
+xt3a  t3 vss vss vdd vdd t3_b sky130_fd_sc_hd__inv_1
+xt3b  t3_b vss vss vdd vdd t3_d sky130_fd_sc_hd__inv_1
+xt2a  t2 vss vss vdd vdd t2_b sky130_fd_sc_hd__inv_1
+xt2b  t2_b vss vss vdd vdd t2_d sky130_fd_sc_hd__inv_1
+xt1a  t1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_1
+xt1b  t1_b vss vss vdd vdd t1_d sky130_fd_sc_hd__inv_1
+xt0a  t0 vss vss vdd vdd t0_b sky130_fd_sc_hd__inv_1
+xt0b  t0_b vss vss vdd vdd t0_d sky130_fd_sc_hd__inv_1
+
+* --- switches (tgate: a b en en_b vdd vss; b is its low-leakage side, put on the held node)
+xs1   csl vin   p1i_d p1i_b vdd vss tgate
+* S2 and S3 carry the transfer: two tgates each (repeated instances), so that their Ron
+* (16 kohm at ss, -40 C, 1.62 V) in series with Cs adds 16 ns, not 32 ns, to the settling time constant
+xs2a  csl vcm   p2c_d p2c_b vdd vss tgate
+xs2b  csl vcm   p2c_d p2c_b vdd vss tgate
+xs3a  csr sum   p2_d  p2_b  vdd vss tgate
+xs3b  csr sum   p2_d  p2_b  vdd vss tgate
+xs4   csr vcm   p1_d  p1_b  vdd vss tgate
+* reset T-switch: two series halves, the middle held on vcm while open
+xsr1  rmid sum  rst_d rst_b vdd vss tgate
+xsr2  rmid vout rst_d rst_b vdd vss tgate
+xsr3  rmid vcm  rst_b rst_d vdd vss tgate
+
+* --- capacitors: Cs one unit, Ci four units in parallel (repeated instances, one draw each)
+xcs   csr csl  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xci1  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xci2  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xci3  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xci4  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* --- op-amp, switched bias, trim DAC
+xota  vcm sum vout fold_a fold_b vbn vbp vcn vcp vdd vss ota_cfc
+xbias iref bp_d bp_b bn_d bn_b vbn vbp vcn vcp vdd vss ddsb_bias
+xdac  fold_a fold_b vbp bn_d t5_d t4_d t3_d t2_d t1_d t0_d t5_b t4_b t3_b t2_b t1_b t0_b vdd vss trim_dac
+
+* --- estimated loads: MIM bottom plate to substrate (met3 over field, about 0.04 fF/um2 plus
+* fringe: 25 fF a unit) and wiring (about 5 fF a node at this size)
+ccsl_w  csl  vss 30f
+ccsr_w  csr  vss 5f
+csum_w  sum  vss 8f
+crmid_w rmid vss 3f
+cvout_w vout vss 105f
+.ends integrator

@@ -1,0 +1,603 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {trim_dac: 6-bit offset-binary current trim DAC for ota_cfc. 63 unit sinks of Iu (bit k: 2^k repeated
+instances, one mismatch draw each) are steered to fold_a when tk = 1 and to fold_b when tk = 0 (tk_b its
+complement). A current sunk from fold_a acts like raising the op-amp's inp, so raising the code moves out up.
+Code c gives (2c - 63) Iu of difference: an input-referred level of (c - 31.5) x 2 Iu / Gm.
+Gate bias (DR-5): the units' 7 pF of gate would break the vbn restore budget, so they take their gate voltage
+from the DAC's own diode MDD (12 copies of the unit), fed by one 0.84/2 lvt finger MF on vbp (0.39 uA at tt):
+Iu = 0.39 uA / 12 = 32 nA at tt. MSG joins the gate line gline to the diode while bn_en = 1; while off, gline
+holds its voltage on its own gate capacitance and the series switches MS0..MS5 cut every unit's current.
+gline starts at 0 at power-up and is within 0.1 mV of its level after four 2.5 us on-phases (tt).
+Schematic with ota_cfc (Gm 130 uS), input-referred: step 0.470 mV at code 31 -> 32 and levels -15.56 / +15.44 mV
+at codes 0 / 63 (tt, 27 C); -12.18 / +12.07 mV (ss, -40 C); -20.07 / +19.89 mV (ff, 105 C).} -440 -560 0 0 0.35 0.35 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=fold_a}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=fold_b}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=bn_en}
+C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=t5}
+C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=t4}
+C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=t3}
+C {devices/ipin.sym} -400 -90 0 0 {name=p8 lab=t2}
+C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=t1}
+C {devices/ipin.sym} -400 -30 0 0 {name=p10 lab=t0}
+C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=t5_b}
+C {devices/ipin.sym} -400 30 0 0 {name=p12 lab=t4_b}
+C {devices/ipin.sym} -400 60 0 0 {name=p13 lab=t3_b}
+C {devices/ipin.sym} -400 90 0 0 {name=p14 lab=t2_b}
+C {devices/ipin.sym} -400 120 0 0 {name=p15 lab=t1_b}
+C {devices/ipin.sym} -400 150 0 0 {name=p16 lab=t0_b}
+C {devices/iopin.sym} -400 180 0 0 {name=p17 lab=vdd}
+C {devices/iopin.sym} -400 210 0 0 {name=p18 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MF
+W=0.84
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=dd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {MF feed: one finger of the OTA's P sources,
+0.39 uA at tt; off with vbp at vdd.} 130 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[11:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 lab=dd}
+C {devices/lab_pin.sym} 540 30 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=dd}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
+T {MDD diode: twelve copies of the unit, so
+Iu = I(MF) / 12 at every corner.} 650 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSG
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 lab=dd}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 lab=gline}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 lab=bn_en}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
+T {MSG samples the diode voltage onto gline while
+bn_en = 1; least size, least injection.} 1170 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MU5[31:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l13 lab=u5}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l15 lab=gline}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
+T {MU5 bit 5: 32 units. unit 0.5/20 (10 um2): sigma(Vt) 1.06 mV,
+gm/Id 14/V: 1.5 % a unit, mid-scale DNL sigma
+0.12 LSB (3 sigma 0.36 <= 0.5 LSB, DR-4).
+W = 0.5: 0.42/20 has no model at ss (Pclm < 0).} 1690 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MS5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=s5}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l18 lab=u5}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l19 lab=bn_en}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
+T {MS5 series switch: cuts bit 5 while bn_en = 0.} 130 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MA5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 230 0 1 {name=l21 lab=fold_a}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l22 lab=s5}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l23 lab=t5}
+C {devices/lab_pin.sym} 540 260 0 1 {name=l24 lab=vss}
+T {MA5, MB5 steer bit 5: fold_a if t5 = 1,
+else fold_b (cascodes in the on state).} 650 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=MB5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l25 lab=fold_b}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l26 lab=s5}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l27 lab=t5_b}
+C {devices/lab_pin.sym} 1060 260 0 1 {name=l28 lab=vss}
+T {MB5: see MA5.} 1170 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MU4[15:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 230 0 1 {name=l29 lab=u4}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l31 lab=gline}
+C {devices/lab_pin.sym} 1580 260 0 1 {name=l32 lab=vss}
+T {MU4 bit 4: 16 units. See MU5.} 1690 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=s4}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l34 lab=u4}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l35 lab=bn_en}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l36 lab=vss}
+T {MS4 series switch: cuts bit 4 while bn_en = 0.} 130 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MA4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 490 0 1 {name=l37 lab=fold_a}
+C {devices/lab_pin.sym} 540 550 0 1 {name=l38 lab=s4}
+C {devices/lab_pin.sym} 500 520 0 0 {name=l39 lab=t4}
+C {devices/lab_pin.sym} 540 520 0 1 {name=l40 lab=vss}
+T {MA4, MB4 steer bit 4: fold_a if t4 = 1,
+else fold_b (cascodes in the on state).} 650 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MB4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 490 0 1 {name=l41 lab=fold_b}
+C {devices/lab_pin.sym} 1060 550 0 1 {name=l42 lab=s4}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l43 lab=t4_b}
+C {devices/lab_pin.sym} 1060 520 0 1 {name=l44 lab=vss}
+T {MB4: see MA4.} 1170 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MU3[7:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 490 0 1 {name=l45 lab=u3}
+C {devices/lab_pin.sym} 1580 550 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l47 lab=gline}
+C {devices/lab_pin.sym} 1580 520 0 1 {name=l48 lab=vss}
+T {MU3 bit 3: 8 units. See MU5.} 1690 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MS3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=s3}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l50 lab=u3}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l51 lab=bn_en}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=vss}
+T {MS3 series switch: cuts bit 3 while bn_en = 0.} 130 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MA3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 750 0 1 {name=l53 lab=fold_a}
+C {devices/lab_pin.sym} 540 810 0 1 {name=l54 lab=s3}
+C {devices/lab_pin.sym} 500 780 0 0 {name=l55 lab=t3}
+C {devices/lab_pin.sym} 540 780 0 1 {name=l56 lab=vss}
+T {MA3, MB3 steer bit 3: fold_a if t3 = 1,
+else fold_b (cascodes in the on state).} 650 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=MB3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 750 0 1 {name=l57 lab=fold_b}
+C {devices/lab_pin.sym} 1060 810 0 1 {name=l58 lab=s3}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l59 lab=t3_b}
+C {devices/lab_pin.sym} 1060 780 0 1 {name=l60 lab=vss}
+T {MB3: see MA3.} 1170 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=MU2[3:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 750 0 1 {name=l61 lab=u2}
+C {devices/lab_pin.sym} 1580 810 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 1540 780 0 0 {name=l63 lab=gline}
+C {devices/lab_pin.sym} 1580 780 0 1 {name=l64 lab=vss}
+T {MU2 bit 2: 4 units. See MU5.} 1690 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MS2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l65 lab=s2}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l66 lab=u2}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l67 lab=bn_en}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l68 lab=vss}
+T {MS2 series switch: cuts bit 2 while bn_en = 0.} 130 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=MA2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1010 0 1 {name=l69 lab=fold_a}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l70 lab=s2}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l71 lab=t2}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=l72 lab=vss}
+T {MA2, MB2 steer bit 2: fold_a if t2 = 1,
+else fold_b (cascodes in the on state).} 650 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MB2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1010 0 1 {name=l73 lab=fold_b}
+C {devices/lab_pin.sym} 1060 1070 0 1 {name=l74 lab=s2}
+C {devices/lab_pin.sym} 1020 1040 0 0 {name=l75 lab=t2_b}
+C {devices/lab_pin.sym} 1060 1040 0 1 {name=l76 lab=vss}
+T {MB2: see MA2.} 1170 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=MU1[1:0]
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1010 0 1 {name=l77 lab=u1}
+C {devices/lab_pin.sym} 1580 1070 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1540 1040 0 0 {name=l79 lab=gline}
+C {devices/lab_pin.sym} 1580 1040 0 1 {name=l80 lab=vss}
+T {MU1 bit 1: 2 units. See MU5.} 1690 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MS1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l81 lab=s1}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l82 lab=u1}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l83 lab=bn_en}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l84 lab=vss}
+T {MS1 series switch: cuts bit 1 while bn_en = 0.} 130 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=MA1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l85 lab=fold_a}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l86 lab=s1}
+C {devices/lab_pin.sym} 500 1300 0 0 {name=l87 lab=t1}
+C {devices/lab_pin.sym} 540 1300 0 1 {name=l88 lab=vss}
+T {MA1, MB1 steer bit 1: fold_a if t1 = 1,
+else fold_b (cascodes in the on state).} 650 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MB1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1270 0 1 {name=l89 lab=fold_b}
+C {devices/lab_pin.sym} 1060 1330 0 1 {name=l90 lab=s1}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l91 lab=t1_b}
+C {devices/lab_pin.sym} 1060 1300 0 1 {name=l92 lab=vss}
+T {MB1: see MA1.} 1170 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1300 0 0 {name=MU0
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l93 lab=u0}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l95 lab=gline}
+C {devices/lab_pin.sym} 1580 1300 0 1 {name=l96 lab=vss}
+T {MU0 bit 0: 1 units. See MU5.} 1690 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MS0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l97 lab=s0}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l98 lab=u0}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l99 lab=bn_en}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l100 lab=vss}
+T {MS0 series switch: cuts bit 0 while bn_en = 0.} 130 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1560 0 0 {name=MA0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=l101 lab=fold_a}
+C {devices/lab_pin.sym} 540 1590 0 1 {name=l102 lab=s0}
+C {devices/lab_pin.sym} 500 1560 0 0 {name=l103 lab=t0}
+C {devices/lab_pin.sym} 540 1560 0 1 {name=l104 lab=vss}
+T {MA0, MB0 steer bit 0: fold_a if t0 = 1,
+else fold_b (cascodes in the on state).} 650 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1560 0 0 {name=MB0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1530 0 1 {name=l105 lab=fold_b}
+C {devices/lab_pin.sym} 1060 1590 0 1 {name=l106 lab=s0}
+C {devices/lab_pin.sym} 1020 1560 0 0 {name=l107 lab=t0_b}
+C {devices/lab_pin.sym} 1060 1560 0 1 {name=l108 lab=vss}
+T {MB0: see MA0.} 1170 1500 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1900 0 0 {name=Cw1 value=2f m=1}
+C {devices/lab_pin.sym} 0 1870 0 1 {name=l109 lab=dd}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l110 lab=vss}
+C {devices/capa.sym} 120 1900 0 0 {name=Cw2 value=10f m=1}
+C {devices/lab_pin.sym} 120 1870 0 1 {name=l111 lab=gline}
+C {devices/lab_pin.sym} 120 1930 0 1 {name=l112 lab=vss}
+C {devices/capa.sym} 240 1900 0 0 {name=Cw3 value=2f m=1}
+C {devices/lab_pin.sym} 240 1870 0 1 {name=l113 lab=u5}
+C {devices/lab_pin.sym} 240 1930 0 1 {name=l114 lab=vss}
+C {devices/capa.sym} 360 1900 0 0 {name=Cw4 value=2f m=1}
+C {devices/lab_pin.sym} 360 1870 0 1 {name=l115 lab=s5}
+C {devices/lab_pin.sym} 360 1930 0 1 {name=l116 lab=vss}
+C {devices/capa.sym} 480 1900 0 0 {name=Cw5 value=2f m=1}
+C {devices/lab_pin.sym} 480 1870 0 1 {name=l117 lab=u4}
+C {devices/lab_pin.sym} 480 1930 0 1 {name=l118 lab=vss}
+C {devices/capa.sym} 600 1900 0 0 {name=Cw6 value=2f m=1}
+C {devices/lab_pin.sym} 600 1870 0 1 {name=l119 lab=s4}
+C {devices/lab_pin.sym} 600 1930 0 1 {name=l120 lab=vss}
+C {devices/capa.sym} 720 1900 0 0 {name=Cw7 value=2f m=1}
+C {devices/lab_pin.sym} 720 1870 0 1 {name=l121 lab=u3}
+C {devices/lab_pin.sym} 720 1930 0 1 {name=l122 lab=vss}
+C {devices/capa.sym} 840 1900 0 0 {name=Cw8 value=2f m=1}
+C {devices/lab_pin.sym} 840 1870 0 1 {name=l123 lab=s3}
+C {devices/lab_pin.sym} 840 1930 0 1 {name=l124 lab=vss}
+C {devices/capa.sym} 960 1900 0 0 {name=Cw9 value=2f m=1}
+C {devices/lab_pin.sym} 960 1870 0 1 {name=l125 lab=u2}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l126 lab=vss}
+C {devices/capa.sym} 1080 1900 0 0 {name=Cw10 value=2f m=1}
+C {devices/lab_pin.sym} 1080 1870 0 1 {name=l127 lab=s2}
+C {devices/lab_pin.sym} 1080 1930 0 1 {name=l128 lab=vss}
+C {devices/capa.sym} 1200 1900 0 0 {name=Cw11 value=2f m=1}
+C {devices/lab_pin.sym} 1200 1870 0 1 {name=l129 lab=u1}
+C {devices/lab_pin.sym} 1200 1930 0 1 {name=l130 lab=vss}
+C {devices/capa.sym} 1320 1900 0 0 {name=Cw12 value=2f m=1}
+C {devices/lab_pin.sym} 1320 1870 0 1 {name=l131 lab=s1}
+C {devices/lab_pin.sym} 1320 1930 0 1 {name=l132 lab=vss}
+C {devices/capa.sym} 1440 1900 0 0 {name=Cw13 value=2f m=1}
+C {devices/lab_pin.sym} 1440 1870 0 1 {name=l133 lab=u0}
+C {devices/lab_pin.sym} 1440 1930 0 1 {name=l134 lab=vss}
+C {devices/capa.sym} 1560 1900 0 0 {name=Cw14 value=2f m=1}
+C {devices/lab_pin.sym} 1560 1870 0 1 {name=l135 lab=s0}
+C {devices/lab_pin.sym} 1560 1930 0 1 {name=l136 lab=vss}
+T {Cw1..Cw14: estimated wire loads (10 fF on gline, which runs past all 74 gates; 2 fF elsewhere), to be replaced by extraction.} -440 2020 0 0 0.22 0.22 {}

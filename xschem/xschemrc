@@ -1,0 +1,3 @@
+# Project xschem start-up: the kit's rc, then this folder for the project's own symbols.
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
