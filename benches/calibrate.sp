@@ -5,7 +5,9 @@
 * trim_code: the code on t5..t0 at done.
 * residual_mv: |input-referred offset at the final code| = |ramp per transfer / (Cs/Ci) - 10 mV|,
 * the ramp taken from vout 5 ns before p2 opens, over the 2nd to the 9th transfers after done.
-* Writes calibrate_wave.txt (vout, done, trim bits) in its run folder for `make demo`'s plot.
+* Writes calibrate_wave.txt (vns, the next stage's sample of vout; done; the trim bits) in its run
+* folder for `make demo`'s plot; linearize fills the file to 4.52 ms, past the run's end 200 us after
+* done, with zeros.
 .include ../spice/ullint.spice
 .param vcmv=0.8 vdc=0.01
 .param trst=15.1u
@@ -38,7 +40,7 @@ xcn1  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
-save v(vout) v(xdut.p2) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vout) v(vns) v(xdut.p2) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * at most 225 cycles after reset release, then stop at done
 stop when v(done) > $&vth
 tran 200n 4.52m
@@ -71,7 +73,7 @@ print trim_code
 print residual_mv
 print residual_signed_mv
 print step_mv
-linearize v(vout) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-wrdata calibrate_wave.txt v(vout) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+linearize v(vns) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata calibrate_wave.txt v(vns) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -1,13 +1,18 @@
 * power: average supply power of the whole channel at 50 kS/s, bench reference excluded.
 * The controller is its synthesised netlist as the kit's cells (build/ctrl/ullint_ctrl_gates.spice,
 * made by `make rtl`) on the same supply, measured apart by its own ammeter (DR-3).
-* Normal mode (cal_en = 0), vin = vcm + 10 mV; the average is taken over 10 samples (200 us) from the
-* start of the 4th cycle after reset release.
-*   power_uw = vdd x (I_analog + I_logic), power_logic_uw = vdd x I_logic, power_analog_uw likewise.
+* Normal mode (cal_en = 0), vin = vcm + 10 mV. rst_n rises at 5.1 us; cycle 0 (bias start) begins at
+* the third clock edge after it (6.5 us), cycle 1 is the biased reset, normal cycles follow. The
+* average is taken over two whole samples, cycles 3 and 4 (66.5 to 106.5 us), not the ten of the
+* architecture's bench table: in normal mode every sample runs the same switching sequence (only vout
+* moves, 2.5 mV a sample), and a sample with the controller as kit cells costs about 2 minutes of
+* simulation (docs/notes.md). A ten-sample run was not made.
+*   power_uw = vdd x (I_analog + I_logic), power_logic_uw = vdd x I_logic, power_analog_uw likewise;
+* an ammeter's current is positive from its + node (vsup) into the circuit.
 .include ../spice/ullint_analog.spice
 .include ../build/ctrl/ullint_ctrl_gates.spice
 .param vcmv=0.8
-.param t0=75u t1=275u
+.param t0=66.5u t1=106.5u
 
 vsup  vsup 0 {vdd}
 * ammeters: analog level (with its switch drivers) and logic (controller and input buffers)
@@ -47,8 +52,8 @@ xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .meas tran ia avg i(vama) from={t0} to={t1}
 .meas tran il avg i(vaml) from={t0} to={t1}
-.meas tran power_analog_uw param='-1e6*vdd*ia'
-.meas tran power_logic_uw param='-1e6*vdd*il'
-.meas tran power_uw param='-1e6*vdd*(ia+il)'
-.tran 10n 276u
+.meas tran power_analog_uw param='1e6*vdd*ia'
+.meas tran power_logic_uw param='1e6*vdd*il'
+.meas tran power_uw param='1e6*vdd*(ia+il)'
+.tran 200n 107u
 .end

@@ -13,8 +13,12 @@ WAVE = OUT / "spec/calibrate/tt/calibrate_wave.txt"
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0")
 
 
+AFTER_DONE = 200e-6  # the calibrate bench runs on this long after done
+
+
 def read_wave(path):
-    """Columns of ngspice's wrdata of v(vout) v(done) v(t5)..v(t0): time, vout, done, trim code.
+    """Columns of ngspice's wrdata of v(vns) v(done) v(t5)..v(t0): time, the next stage's sample of
+    vout, done, trim code.
 
     wrdata writes each vector beside its own time column; every time column must agree, and every
     line must hold 16 numbers. A missing, empty or garbled file raises ValueError.
@@ -50,10 +54,15 @@ def plot(path, png):
     import matplotlib.pyplot as plt
 
     time, vout, done, codes = read_wave(path)
+    # the file runs on past the simulation's end, with zeros: keep what was simulated
+    first = next((t for t, d in zip(time, done) if d), None)
+    if first is not None:
+        keep = [t <= first + AFTER_DONE for t in time]
+        time, vout, done, codes = ([x for x, k in zip(column, keep) if k] for column in (time, vout, done, codes))
     ms = [t * 1e3 for t in time]
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
     top.plot(ms, vout, lw=0.6)
-    top.set_ylabel("vout (V)")
+    top.set_ylabel("vout sampled (V)")
     first = next((t for t, d in zip(ms, done) if d), None)
     if first is not None:
         for axis in (top, bottom):

@@ -4,7 +4,7 @@
 Generates a deck in DIR/gates_check/ that runs ullint_ctrl_gates (DIR/ullint_ctrl_gates.spice) with
 the kit's models (typical, 1.8 V, 27 C): clk and inputs through 1 kohm with 2 ns edges, a kit
 inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output as the switch drivers load
-it, rst_n released, cal_en = 0, a clr request in cycle 3. Every output is compared in the middle
+it, rst_n released, cal_en = 0, a clr request in cycle 2. Every output is compared in the middle
 of every tick with the timing table below; the run prints the mismatches, the run time per 20 us
 sample and the controller's average supply current and power over normal cycles.
 
@@ -149,9 +149,9 @@ x1 clk rst_n cal_en clr cmp {ports} vdd vss ullint_ctrl_gates
 {loads}
 .control
 set num_threads=1
-* with the default trtol = 7 the time step runs over the gated clocks' falling edges (they are
-* no breakpoints) and flip-flops on them take a new state there; trtol = 1 resolves them
-option trtol=1
+* the kit's flip-flops need a tight time-step control: with ngspice's defaults (trtol = 7,
+* chgtol = 1e-14) the steps run over their internal transitions and they take wrong states
+option {options}
 tran {step} {stop}
 rusage all
 meas tran iavg avg i(vdd) from={m_from} to={m_to}
@@ -171,7 +171,9 @@ def main(argv=None):
     ap.add_argument("--dir", default="build/ctrl")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     ap.add_argument("--pdk", default=os.environ.get("PDK", "sky130A"))
-    ap.add_argument("--cycles", type=int, default=7, help="cycles after release (clr in cycle 3)")
+    ap.add_argument("--cycles", type=int, default=4, help="cycles after release (clr in cycle 2)")
+    ap.add_argument("--options", default="method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5",
+                    help="ngspice options of the run")
     ap.add_argument("--step", default="50n", help="transient step, also the largest time step")
     ap.add_argument("--work", default="gates_check", help="run folder under DIR")
     args = ap.parse_args(argv)
@@ -189,7 +191,7 @@ def main(argv=None):
     cycles = args.cycles
     t_rel = 1.1e-6                     # rst_n rises between clock edges
     t0 = 250e-9 + 4 * TICK             # edges at 1.25, 1.75 us sync; 2.25 us starts cycle 0
-    clr_at = t0 + (3 * TICKS + 12.3) * TICK     # clr high for one clock in cycle 3
+    clr_at = t0 + (2 * TICKS + 12.3) * TICK     # clr high for one clock in cycle 2
     clr_pwl = f"0 0 {clr_at:.9g} 0 {clr_at + 2e-9:.9g} {vdd} {clr_at + TICK:.9g} {vdd} {clr_at + TICK + 2e-9:.9g} 0"
     stop = t0 + cycles * TICKS * TICK + TICK
     m_from, m_to = t0 + 2 * TICKS * TICK, t0 + 3 * TICKS * TICK     # cycle 2, normal, one sample
@@ -201,7 +203,8 @@ def main(argv=None):
     deck = DECK.format(pdk=pdk, gates=gates, inv_cell=inv_cell, vdd=vdd, t_rel=f"{t_rel:.9g}",
                        t_rel2=f"{t_rel + 2e-9:.9g}", cal_level=0, clr_pwl=clr_pwl,
                        ports=" ".join(OUTPUTS), loads=loads, step=args.step, stop=f"{stop:.9g}",
-                       m_from=f"{m_from:.9g}", m_to=f"{m_to:.9g}", data=data)
+                       m_from=f"{m_from:.9g}", m_to=f"{m_to:.9g}", data=data,
+                       options=args.options)
     deck_path = os.path.join(work, "gates_check.sp")
     with open(deck_path, "w") as f:
         f.write(deck)
@@ -224,7 +227,7 @@ def main(argv=None):
         return 1
 
     rows = read_wrdata(data, OUTPUTS)
-    bad = compare(rows, t0, cycles, vdd, cal_en=0, clr_cycles=(4,))
+    bad = compare(rows, t0, cycles, vdd, cal_en=0, clr_cycles=(3,))
     for n, k, name, v, want in bad[:20]:
         print(f"MISMATCH cycle {n} tick {k}: {name} = {v:.3f} V, expected {want}")
     iavg = -float(meas["iavg"])

@@ -160,8 +160,8 @@ module ullint_ctrl (
   assign w_6_38 = (tick_nx >= 6'd6) && (tick_nx <= 6'd38);
 
   // ---- clock gates ----------------------------------------------------------------------------------
-  // event clock: edges into ticks 0, 1, 2, 4, 5, 6, 38, 39 (the only ones where an output,
-  // the cycle state or done can change)
+  // event clock: edges into ticks 0..6, 38 and 39 (the only ones where an output, the cycle
+  // state or done can change)
   logic en_evt, en_srch, gclk_evt, gclk_srch;
   assign en_evt = last || (tick <= 6'd5) ||
                   (tick == 6'd37) || (tick == 6'd38);

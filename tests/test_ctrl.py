@@ -48,12 +48,12 @@ def figures(text):
     return {k: int(v) for k, v in found.items()}
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def tb_rtl(tmp_path_factory):
     return iverilog(tmp_path_factory.mktemp("rtl") / "ctrl_tb.vvp", RTL + [TB])
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """make rtl into a fresh folder: the cosim image, the Yosys netlist and the SPICE netlist."""
     out = tmp_path_factory.mktemp("ctrl")
@@ -66,7 +66,7 @@ def built(tmp_path_factory):
     return out
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def tb_gates(built, tmp_path_factory):
     src = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v",
            built / "ullint_ctrl_syn.v", TB]

@@ -26,7 +26,41 @@ Integrator law (non-inverting): vout[n+1] = vout[n] + (Cs/Ci)(vin - vcm + Vos), 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run -j 7 signoff/ullint.toml` (2026-12-25, the
+run behind `make check`), on the **schematic**: no block is drawn yet, so the rows that the
+specification sets on extracted layout are held to the schematic for now and stay open for the
+layout (signoff/pending). Whole-channel rows run the transistors with the controller's RTL in
+d_cosim (Icarus); the power row runs the controller as the kit's cells. Corners: tt 1.8 V 27 C;
+ss 1.62 V -40 C; ff 1.98 V 105 C. Verdict of that run: every failure is an item of signoff/pending
+(SIGNOFF OPEN), so nothing is signed off yet.
+
+| row | limit | worst figure | where | state |
+|---|---|---|---|---|
+| power (average, bench reference excluded) | <= 22 uW | 6.06 uW (analog 5.02, logic 1.04) | tt | met, schematic |
+| ota_gain (DC gain over vout 0.5..1.1 V) | >= 60 dB | 71.6 dB (71.6..75.7) | ff | met, schematic |
+| phase_margin (transfer loop, 2 pF) | >= 60 deg | 85.8 deg (85.8..94.6) | ff | met, schematic |
+| settling (0.2 V to 0.1% from bias on) | <= 1000 ns | 909 ns (855..909) | ss | met, schematic |
+| cal_cycles (2 seeds a corner) | <= 220 | 195.07 | every sample | met, schematic with RTL |
+| offset_cal (model) | <= 1.5 mV | - | - | open: the model is not built |
+| droop (17.5 us off, 105 C) | <= 1 mV | 0.136 mV (0.075..0.136) | ff | met, schematic |
+| comparator_offset (sigma, 30 seeds) | <= 2 mV | 0.89 mV (0.79..0.89) | ff | met, schematic |
+| function_tt (gain ratio) | 0.98..1.02 | 0.99984 | tt | met, schematic with RTL |
+| function (gain ratio) | 0.98..1.02 | 0.99984..0.99995 | tt, ss, ff | met, schematic with RTL |
+| model_match | <= 2 % | - | - | open: the model is not built |
+| logic_bench, logic_reset | 0 | - | - | open: the logic command bench is not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | - | - | open: the flow script is not built |
+| power_stretch (stretch) | <= 12 uW | 6.06 uW | tt | met, schematic |
+| noise (stretch, an estimate from .noise and kT/C) | <= 120 uV | 125.6 uV | tt | missed, schematic |
+| offset_pretrim (reported) | <= 15.75 mV | - | - | open: cal_model is not built |
+| cal_residual (project's row: offset at the final code) | <= 1.5 mV | 0.84 mV (0.29..0.84) | ff, seed 2 | met, schematic with RTL |
+| tgate_ron (project's row, at 0.8 V) | <= 20 kohm | 16.2 kohm | ss | met, schematic |
+| comparator_decision (project's row, 1 mV, 0.8 V common mode) | <= 100 ns | 3.8 ns | ss | met, schematic |
+
+Other figures of the same run (schematic): trim codes 32..35 after calibration (calibrate, two seeds
+at each corner); the channel's input-referred offset at mid code -0.13 / -0.11 / +0.34 mV at tt / ss /
+ff with no mismatch (function, offset_in_mv). From design runs of single benches, not rows: op-amp
+plus DAC on-current 17.7 uA (gain, tt); comparator decision 66 ns at 0.5 V common mode at ss, -40 C
+(comp_offset with its common mode moved).
 
 ## Set-up and the two commands
 

@@ -28,6 +28,59 @@ drawn yet) unless said otherwise.
 - Bench: at ngspice's default reltol (1e-3) decisions within 0.25 mV of the threshold came out in
   either order. Fix: the comp_offset deck sets reltol = 1e-4 (1e-5 and 1e-6 give the same offsets).
 
+### ota_cfc, ddsb_bias, trim_dac
+- Bias switch off at ss: a pfet series switch in the vbp branch, passing about 1.0 V, was off at ss,
+  -40 C; the op-amp collapsed and its operating point failed. Fix: an nfet foot switch on bp_en.
+- Missing model: nfet_01v8 0.42/20 has no usable model at ss, -40 C ("Pclm < 0", fatal). Fix: W = 0.5
+  um for the long devices.
+- Low gain from lvt devices: lvt cascodes (gm ro about 25) and lvt sources at low VSD gave 53-55 dB.
+  Fix: regular pfet cascodes, longer sinks, more VDS margin: about 75 dB (bench gain at tt).
+- Mirror ratios drifted with corner: unmatched finger widths and VDS starved the folding branch at
+  ss. Fix: identical unit fingers and a cascoded vbp diode.
+- Gain collapse at ss, 105 C, 1.62 V: the strong-inversion vcp diode (L = 32) tracked the
+  weak-inversion cascode poorly with temperature: 49 dB at vout 1.1 V. Fix: L = 16 composite:
+  68.5 dB (bench gain, crossing ss at 105 C).
+- vcp kicked vbp: each bias turn-on kicked vcp by about 40 mV, which through the vbp diode's cascode
+  left the P tail 2% off 400 ns after bias on at ss. Fix: 1 pF MIM on vcp and on vcn.
+- Slow recovery after large steps: a 0.2 V step starved the mirror, the folding node fell to about
+  0.2 V and settling overran by about 100 ns. Fix: clamp devices on the folding nodes and current
+  moved from the P tail to the top sources (settle at tt from 1001 to 903 ns).
+
+### integrator and channel
+- Settling missed at ss (1082 ns against 1000): the transfer switches' Ron (16 kohm each at ss,
+  -40 C, 1.62 V) in series with Cs added 32 ns to the settling time constant, and the bench began
+  with the trim DAC's held gate line still 110 mV low. Fix: S2 and S3 are two tgates each
+  (16 ns); the settle bench runs four reset cycles first, as the channel always does after power-up.
+  Settle then 855 / 909 / 861 ns at tt / ss / ff (signoff sim, schematic).
+- Calibration chose code 30 where 31 or 32 was best (residual 0.76 mV at tt, nominal): hold and samp
+  opened at the same clock edge as p2, so S3's charge injection reached vsamp (taken in a transfer
+  cycle) but never vhold (taken in a store cycle with no transfer). Fix: hold and samp open at tick 3,
+  a tick before p2, as the timing table says; the controller's event clock now also runs at that
+  edge. Calibrate at tt then gives code 32 and a residual of 0.10 mV.
+- The trim DAC's held gate line needs about four on-phases after power-up. With cal_en = 0 the first
+  transfers after reset release therefore see a trim level a little off; with cal_en = 1 the search
+  starts long after. Left as it is; stated in the datasheet to come.
+
 ### Benches
 - In ngspice's control language `>` and `<` redirect output, so `let x = a > b` cut the line and
   the settle deck failed with "RHS invalid". Fix: `gt` and `lt`.
+- The bias rails' restore was first judged with vcn and vcp as well: these are not switched but held
+  by 1 pF each, and drift a few mV over a sample, which made restore_ns read 1.4-1.9 us while every
+  tail current was within 0.7% at 400 ns. Fix: restore_ns is judged on the switched rails (vbn,
+  vbp); the DAC's held gate line is printed apart as dac_line_ns.
+- noise: the first estimate referred the op-amp's output noise to the input by Ci/Cs (448 uV). The
+  charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
+  node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
+
+## Simulation cost (DR-9)
+
+Measured with `signoff sim` on this machine (one ngspice thread a run):
+- One whole-channel period (ullint with the controller in d_cosim): about 7.5 s with an analog clock
+  buffer (two kit inverters) at the clock pin, 3 s without it (function at tt: 18 periods in 2 m 15 s
+  with it). The clock buffer's 80 edges a period set most of the time points, so the controller's
+  d_cosim input bridge now takes the pin straight; the controller's own clock cells are simulated as
+  transistors in the power bench.
+- calibrate (205 periods, stops at done): 10 m 54 s at tt. The row cal_cycles takes two samples at each
+  of three corners: six such runs.
+- One period with the controller as kit cells (power bench): about 2 minutes. A 14-period power run
+  did not finish within signoff's 30-minute limit; the bench now averages two whole samples.
