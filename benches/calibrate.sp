@@ -8,36 +8,13 @@
 * Writes calibrate_wave.txt (vns, the next stage's sample of vout; done; the trim bits) in its run
 * folder for `make demo`'s plot; linearize fills the file to 4.52 ms, past the run's end 200 us after
 * done, with zeros.
-.include ../spice/ullint.spice
-.param vcmv=0.8 vdc=0.01
+.include channel_fixture.spice
+.param vcmv=0.8 vdc=0.01 calv={vdd}
 .param trst=15.1u
 .csparam vth={vdd/2}
 .csparam trst={trst}
 
-vsup  vsup 0 pwl(0 0 10u {vdd})
-rsup  vsup vdd 0.5
-vcm   vcm_s 0 {vcmv}
-rcm   vcm_s vcm 1k
 vin   vin_s 0 {vcmv+vdc}
-rin   vin_s vin 1k
-vref  vref 0 {vdd}
-iref  vref iref 1u
-vclk  clk_s 0 pulse(0 {vdd} 12u 2n 2n 248n 500n)
-rclk  clk_s clk 1k
-vrst  rst_s 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
-rrst  rst_s rst_n 1k
-vcal  cal_s 0 {vdd}
-rcal  cal_s cal_en 1k
-vclr  clr_s 0 0
-rclr  clr_s clr 1k
-
-xdut  vin vcm vout iref clk rst_n cal_en clr done t5 t4 t3 t2 t1 t0 vout_valid vdd 0 ullint
-* next stage: a 2 pF sampling capacitor connected while vout_valid is high
-xnsa  vout_valid 0 0 vdd vdd vv_b sky130_fd_sc_hd__inv_1
-xnsb  vv_b 0 0 vdd vdd vv_d sky130_fd_sc_hd__inv_1
-xns   vout vns vv_d vv_b vdd 0 tgate
-xcn1  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcn2  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(vout) v(vns) v(xdut.p2) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

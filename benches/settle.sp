@@ -12,48 +12,15 @@
 * worse cycle. vcn and vcp are not switched: they are held by 1 pF each.
 * dac_line_ns: the same for the trim DAC's held gate line, which is topped up from the DAC's own
 * diode in each on-phase (0.5 mV there is 1.4% of a unit's weak-inversion current).
-.include ../spice/integrator.spice
+.include integrator_fixture.spice
 .param vcmv=0.8
 .csparam vth={vdd/2}
 
-vsup  vdd 0 {vdd}
-vcm   vcm_s 0 {vcmv}
-rcm   vcm_s vcm 1k
 vin   vin_s 0 pwl(0 {vcmv+0.8} 90u {vcmv+0.8} 90.01u {vcmv-0.8})
-rin   vin_s vin 1k
-vref  vref 0 {vdd}
-iref  vref iref 1u
-* logic controls, 2 ns edges, through 1 kohm
-vbp   bp_s 0 pulse(0 {vdd} 0 2n 2n 2.5u 20u)
-rbp   bp_s bp_en 1k
-vbn   bn_s 0 pulse(0 {vdd} 0 2n 2n 2.5u 20u)
-rbn   bn_s bn_en 1k
 vrst  rst_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0
 + 20.5u 0 20.502u {vdd} 22.5u {vdd} 22.502u 0 40.5u 0 40.502u {vdd} 42.5u {vdd} 42.502u 0
 + 60.5u 0 60.502u {vdd} 62.5u {vdd} 62.502u 0)
-rrst  rst_s rst_int 1k
 vp2   p2_s 0 pulse(0 {vdd} 80.5u 2n 2n 1.5u 20u)
-rp2   p2_s p2 1k
-vp2c  p2c_s 0 pulse(0 {vdd} 0.5u 2n 2n 2u 20u)
-rp2c  p2c_s p2_cm 1k
-vp1   p1_s 0 pulse(0 {vdd} 3u 2n 2n 16u 20u)
-rp1   p1_s p1 1k
-vp1i  p1i_s 0 pulse(0 {vdd} 3u 2n 2n 16.5u 20u)
-rp1i  p1i_s p1_in 1k
-* trim code 32 (mid-scale)
-vt5   t5_s 0 {vdd}
-rt5   t5_s t5 1k
-vt40  tlo_s 0 0
-rt4   tlo_s t4 1k
-rt3   tlo_s t3 1k
-rt2   tlo_s t2 1k
-rt1   tlo_s t1 1k
-rt0   tlo_s t0 1k
-
-xint  vin vcm vout iref p1 p1_in p2 p2_cm rst_int bp_en bn_en t5 t4 t3 t2 t1 t0 vdd 0 integrator
-* next stage: 2 pF (two 1 pF MIM units)
-xcl1  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 save v(vout) v(xint.vbn) v(xint.vbp) v(xint.xdac.gline)
