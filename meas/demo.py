@@ -57,7 +57,7 @@ def plot(path, png):
     # the file runs on past the simulation's end, with zeros: keep what was simulated
     first = next((t for t, d in zip(time, done) if d), None)
     if first is not None:
-        keep = [t <= first + AFTER_DONE for t in time]
+        keep = [t < first + AFTER_DONE - 1e-6 for t in time]
         time, vout, done, codes = ([x for x, k in zip(column, keep) if k] for column in (time, vout, done, codes))
     ms = [t * 1e3 for t in time]
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)

@@ -62,6 +62,12 @@ ff with no mismatch (function, offset_in_mv). From design runs of single benches
 plus DAC on-current 17.7 uA (gain, tt); comparator decision 66 ns at 0.5 V common mode at ss, -40 C
 (comp_offset with its common mode moved).
 
+![The channel at tt: offset search, then a 10 mV DC input integrated](docs/demo_tt.png)
+
+The plot above is generated: `make demo` (meas/demo.py) draws it from the calibrate bench at tt on
+the schematic, nominal devices (2026-12-25): the next stage's samples of vout and the trim code;
+the search ends at code 32 after 195 cycles, then the channel integrates 10 mV at 2.47 mV a sample.
+
 ## Set-up and the two commands
 
 The project runs on a machine with the chip tools on PATH (xschem, ngspice 45 with d_cosim,
@@ -69,8 +75,8 @@ Icarus Verilog, Yosys, the sign-off command `signoff`) and the sky130A kit in `$
 (default /opt/pdk). `bash .ci/run` installs the rest (Debian and Python packages) and then runs
 the tests; after that:
 
-    make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png
-    make check    # the tests: build, pytest, signoff run on signoff/ullint.toml, then signoff/pending
+    make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png (about 12 minutes)
+    make check    # the tests: build, pytest, signoff run on signoff/ullint.toml, then signoff/pending (about 20 minutes on 8 cores)
 
 `make build` makes the netlists from the xschem leaves and the controller's d_cosim and kit-cell
 builds; nothing generated is committed.

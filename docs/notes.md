@@ -61,6 +61,12 @@ drawn yet) unless said otherwise.
   transfers after reset release therefore see a trim level a little off; with cal_en = 1 the search
   starts long after. Left as it is; stated in the datasheet to come.
 
+- vout is not held while the bias is off: in the calibrate run at tt (schematic, waveform of
+  build/demo) it falls from about 0.8 V to about 0.4 V over the off-phase and is restored at each bias
+  on; the summing node follows through Ci, so Ci's charge is kept (droop row met, 0.08-0.14 mV). The
+  output is therefore valid only while vout_valid is high (SR-3), which the datasheet must say. Not
+  changed; the cause (which device discharges the output with the bias off) is not yet traced.
+
 ### Benches
 - In ngspice's control language `>` and `<` redirect output, so `let x = a > b` cut the line and
   the settle deck failed with "RHS invalid". Fix: `gt` and `lt`.
@@ -84,3 +90,13 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   of three corners: six such runs.
 - One period with the controller as kit cells (power bench): about 2 minutes. A 14-period power run
   did not finish within signoff's 30-minute limit; the bench now averages two whole samples.
+
+## Rows and budgets not met
+
+- noise (stretch, 120 uV): 125.6 uV at tt, an estimate (meas/noise.py): kT/C of the two sampling
+  phases on 1 pF, 91.0 uV, and the summing node's noise in the transfer loop, 86.5 uV, integrated from
+  10 kHz to 1 GHz, 1/f noise included. No design change has been tried for it yet.
+- Budgets of the architecture that are not rows: the op-amp's Gm is 130 uS (budget 140; the trim
+  DAC's step was set to 0.47 mV at tt to match it) and its rising slew about 1.8 V/us (budget 2.2),
+  limited by the top sources' current less the DAC's 1.1 uA within the 18 uA on-current budget; the
+  op-amp plus DAC draw 17.7 uA. Settling still meets its row with 91 ns of margin at ss.
