@@ -76,7 +76,7 @@ Icarus Verilog, Yosys, the sign-off command `signoff`) and the sky130A kit in `$
 the tests; after that:
 
     make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png (about 12 minutes)
-    make check    # the tests: build, pytest, signoff run on signoff/ullint.toml, then signoff/pending (about 20 minutes on 8 cores)
+    make check    # the tests: build, pytest, signoff run on signoff/ullint.toml, then signoff/pending (about 11 minutes on 8 cores)
 
 `make build` makes the netlists from the xschem leaves and the controller's d_cosim and kit-cell
 builds; nothing generated is committed.

@@ -89,7 +89,12 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
 - calibrate (205 periods, stops at done): 10 m 54 s at tt. The row cal_cycles takes two samples at each
   of three corners: six such runs.
 - One period with the controller as kit cells (power bench): about 2 minutes. A 14-period power run
-  did not finish within signoff's 30-minute limit; the bench now averages two whole samples.
+  did not finish within signoff's 30-minute limit; the bench now averages two whole samples (9 m 16 s
+  at tt).
+- The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25): 10 m 46 s
+  wall, 68 m 36 s of CPU: build and pytest (53 tests) under a minute, `signoff run -j 8` the rest, six
+  calibrate runs of about 11 minutes each the longest part. On a 2-core machine about 35-40 minutes
+  are to be expected (CPU time over 2), inside the 120-minute limit, past the 30-minute aim.
 
 ## Rows and budgets not met
 
