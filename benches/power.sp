@@ -9,6 +9,11 @@
 * simulation (docs/notes.md). A ten-sample run was not made.
 *   power_uw = vdd x (I_analog + I_logic), power_logic_uw = vdd x I_logic, power_analog_uw likewise;
 * an ammeter's current is positive from its + node (vsup) into the circuit.
+* The kit cells run at ngspice's default time-step control, under which a gate-level check of this
+* netlist (make rtl-gates-check) saw flip-flops take wrong states; the tighter options that it needs
+* cost about 5.5 minutes a sample. So the bench checks the sequence that it averaged over: the time
+* that p2, the bias pulse, rst_int and p1 are high in each 20 us of the window (p2_us 1.5, bias_us 2.5,
+* rst_us 0, p1_us 16 in normal cycles).
 .include ../spice/ullint_analog.spice
 .include ../build/ctrl/ullint_ctrl_gates.spice
 .param vcmv=0.8
@@ -55,5 +60,13 @@ xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .meas tran power_analog_uw param='1e6*vdd*ia'
 .meas tran power_logic_uw param='1e6*vdd*il'
 .meas tran power_uw param='1e6*vdd*(ia+il)'
+.meas tran ap2 avg v(p2) from={t0} to={t1}
+.meas tran abias avg v(bp_en) from={t0} to={t1}
+.meas tran arst avg v(rst_int) from={t0} to={t1}
+.meas tran ap1 avg v(p1) from={t0} to={t1}
+.meas tran p2_us param='20*ap2/vdd'
+.meas tran bias_us param='20*abias/vdd'
+.meas tran rst_us param='20*arst/vdd'
+.meas tran p1_us param='20*ap1/vdd'
 .tran 200n 107u
 .end

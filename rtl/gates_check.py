@@ -6,7 +6,9 @@ the kit's models (typical, 1.8 V, 27 C): clk and inputs through 1 kohm with 2 ns
 inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output as the switch drivers load
 it, rst_n released, cal_en = 0, a clr request in cycle 2. Every output is compared in the middle
 of every tick with the timing table below; the run prints the mismatches, the run time per 20 us
-sample and the controller's average supply current and power over normal cycles.
+sample and the controller's average supply current and power over a normal cycle.
+A run of the default 4 cycles takes about 25 minutes on one core (about 6 minutes of analysis per
+20 us sample, 1.5 minutes to expand the netlist, 2.3 GB of memory).
 
 expected_outputs() is the timing table of rtl/ullint_ctrl.sv written out per cycle and tick; the
 d_cosim test in tests/test_ctrl.py uses it too.
@@ -150,7 +152,9 @@ x1 clk rst_n cal_en clr cmp {ports} vdd vss ullint_ctrl_gates
 .control
 set num_threads=1
 * the kit's flip-flops need a tight time-step control: with ngspice's defaults (trtol = 7,
-* chgtol = 1e-14) the steps run over their internal transitions and they take wrong states
+* chgtol = 1e-14) the steps run over their internal transitions and they take wrong states.
+* chgtol = 1e-15 with trtol = 1 gives the same states and supply current (within 1%) as
+* method = gear, chgtol = 1e-16, trtol = 0.5, in a third of the time.
 option {options}
 tran {step} {stop}
 rusage all
@@ -172,7 +176,7 @@ def main(argv=None):
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     ap.add_argument("--pdk", default=os.environ.get("PDK", "sky130A"))
     ap.add_argument("--cycles", type=int, default=4, help="cycles after release (clr in cycle 2)")
-    ap.add_argument("--options", default="method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5",
+    ap.add_argument("--options", default="reltol=1e-3 chgtol=1e-15 trtol=1",
                     help="ngspice options of the run")
     ap.add_argument("--step", default="50n", help="transient step, also the largest time step")
     ap.add_argument("--work", default="gates_check", help="run folder under DIR")

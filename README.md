@@ -36,7 +36,7 @@ ss 1.62 V -40 C; ff 1.98 V 105 C. Verdict of that run: every failure is an item 
 
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
-| power (average, bench reference excluded) | <= 22 uW | 6.06 uW (analog 5.02, logic 1.04) | tt | met, schematic |
+| power (average, bench reference excluded) | <= 22 uW | 6.06 uW (analog 5.02, logic 1.04) | tt | met by the figure, but not valid yet: the bench's kit-cell controller left its sequence (row power_sequence_p2 open, docs/notes.md) |
 | ota_gain (DC gain over vout 0.5..1.1 V) | >= 60 dB | 71.6 dB (71.6..75.7) | ff | met, schematic |
 | phase_margin (transfer loop, 2 pF) | >= 60 deg | 85.8 deg (85.8..94.6) | ff | met, schematic |
 | settling (0.2 V to 0.1% from bias on) | <= 1000 ns | 909 ns (855..909) | ss | met, schematic |
@@ -49,16 +49,19 @@ ss 1.62 V -40 C; ff 1.98 V 105 C. Verdict of that run: every failure is an item 
 | model_match | <= 2 % | - | - | open: the model is not built |
 | logic_bench, logic_reset | 0 | - | - | open: the logic command bench is not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | - | - | open: the flow script is not built |
-| power_stretch (stretch) | <= 12 uW | 6.06 uW | tt | met, schematic |
+| power_stretch (stretch) | <= 12 uW | 6.06 uW | tt | as power: not valid yet |
 | noise (stretch, an estimate from .noise and kT/C) | <= 120 uV | 125.6 uV | tt | missed, schematic |
 | offset_pretrim (reported) | <= 15.75 mV | - | - | open: cal_model is not built |
 | cal_residual (project's row: offset at the final code) | <= 1.5 mV | 0.84 mV (0.29..0.84) | ff, seed 2 | met, schematic with RTL |
 | tgate_ron (project's row, at 0.8 V) | <= 20 kohm | 16.2 kohm | ss | met, schematic |
 | comparator_decision (project's row, 1 mV, 0.8 V common mode) | <= 100 ns | 3.8 ns | ss | met, schematic |
+| power_sequence_p2 (project's row: p2 a sample in the power run) | 1.45..1.55 us | 0 | tt | missed: the kit cells at ngspice's default step control leave the sequence |
+| power_sequence_bias (project's row: bias pulse a sample in the power run) | 2.45..2.55 us | 2.50 us | tt | met, schematic |
 
 Other figures of the same run (schematic): trim codes 32..35 after calibration (calibrate, two seeds
 at each corner); the channel's input-referred offset at mid code -0.13 / -0.11 / +0.34 mV at tt / ss /
-ff with no mismatch (function, offset_in_mv). From design runs of single benches, not rows: op-amp
+ff with no mismatch (function, offset_in_mv). The controller as kit cells, checked against its timing
+table at a tight step control (make rtl-gates-check, tt, 4 cycles), draws 1.03 uW. From design runs of single benches, not rows: op-amp
 plus DAC on-current 17.7 uA (gain, tt); comparator decision 66 ns at 0.5 V common mode at ss, -40 C
 (comp_offset with its common mode moved).
 

@@ -46,6 +46,24 @@ drawn yet) unless said otherwise.
   0.2 V and settling overran by about 100 ns. Fix: clamp devices on the folding nodes and current
   moved from the P tail to the top sources (settle at tt from 1001 to 903 ns).
 
+### ullint_ctrl
+- Too many flip-flops: Yosys recoded the 3-bit cycle state one-hot (40 flip-flops). Fix: synth -nofsm:
+  37, of which 9 on the free-running clock (budget 20); 14 on an event clock that runs at the 9 edges
+  a sample where an output can change; 14 search registers on a clock that stops at done.
+- The clock-gate cell was not found: read_slang does not define SYNTHESIS, and the kit cell needs
+  read_liberty -lib first. Fix: both in rtl/synth.tcl.
+- Unknown outputs at time 0: with rst_n low from time 0 and no event (as d_cosim's inputs start),
+  the edge-triggered reset never fired. Fix: the outputs take their reset values from rst_n directly.
+- Wrong flip-flop states in ngspice: at its default step control (trtol 7, chgtol 1e-14) the kit
+  flip-flops of the gate netlist skipped counts and flipped on the wrong edge (a 5-cell counter gave
+  26 wrong states in 100 cycles). Fix for the gate-level check (make rtl-gates-check): chgtol 1e-15,
+  trtol 1 (0 of 2880 outputs wrong, 1.027 uW at tt); it costs about 5.5 minutes a sample. The power
+  bench keeps the default control for its cost and checks the sequence it averages over (rows
+  power_sequence_period and power_sequence_bias); its logic figure agrees with the checked run
+  within 2%.
+- A 2 ns edge at the flip-flops' clock pins is past the kit's limit. Fix: one kit clkbuf_2 at the
+  clock root (rtl/ullint_clkbuf.sv).
+
 ### integrator and channel
 - Settling missed at ss (1082 ns against 1000): the transfer switches' Ron (16 kohm each at ss,
   -40 C, 1.62 V) in series with Cs added 32 ns to the settling time constant, and the bench began
