@@ -26,8 +26,9 @@ Integrator law (non-inverting): vout[n+1] = vout[n] + (Cs/Ci)(vin - vcm + Vos), 
 
 ## Results
 
-All figures below come from one run of `signoff run -j 7 signoff/ullint.toml` (2026-12-25, the
-run behind `make check`), on the **schematic**: no block is drawn yet, so the rows that the
+All figures below come from the runs of `signoff run signoff/ullint.toml` behind `make check`
+(2026-12-25; the last in a fresh clone by `.ci/run`, which gave the same figures), on the
+**schematic**: no block is drawn yet, so the rows that the
 specification sets on extracted layout are held to the schematic for now and stay open for the
 layout (signoff/pending). Whole-channel rows run the transistors with the controller's RTL in
 d_cosim (Icarus); the power row runs the controller as the kit's cells. Corners: tt 1.8 V 27 C;

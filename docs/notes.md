@@ -110,7 +110,7 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   did not finish within signoff's 30-minute limit; the bench now averages two whole samples (9 m 16 s
   at tt).
 - The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25): 10 m 46 s
-  wall, 68 m 36 s of CPU: build and pytest (53 tests) under a minute, `signoff run -j 8` the rest, six
+  wall, 68 m 36 s of CPU at the first run; 9 m 45 s wall, 70 m 12 s of CPU at the last: build and pytest (53 tests) under a minute, `signoff run -j 8` the rest, six
   calibrate runs of about 11 minutes each the longest part. On a 2-core machine about 35-40 minutes
   are to be expected (CPU time over 2), inside the 120-minute limit, past the 30-minute aim.
 
