@@ -4,6 +4,11 @@
 * 4..7 transfer +0.6 V (0.5 -> 1.1 V); cycle 8 again has no transfer.
 * droop_mv: |vout 5 ns before tick 4 of a cycle with no transfer - vout at the same tick of the cycle
 * before|, the worse of 0.5 V and 1.1 V. The row runs it at 105 C.
+* The channel's case runs beside it on the same controls: a second integrator (xch, own vin, vcm and
+* reference) whose 2 pF next stage (vns) joins vout through a tgate only while vout_valid is high
+* (ticks 2..4), as in the channel. droop_ch_mv: the same figure taken at the next stage's samples (vns
+* 100 ns after vout_valid falls); off_fall_mv: how far xch's vout falls over the off-phase (tick 5 to
+* 5 ns before the next bias-on), the worse of 0.5 V and 1.1 V.
 .include integrator_fixture.spice
 .param vcmv=0.8
 
@@ -18,11 +23,36 @@ vp2   p2_s 0 pwl(0 0
 + 120.5u 0 120.502u {vdd} 122u {vdd} 122.002u 0
 + 140.5u 0 140.502u {vdd} 142u {vdd} 142.002u 0)
 
+* the channel's case
+rinc  vin_s vinc 1k
+vcmc  vcmc_s 0 {vcmv}
+rcmc  vcmc_s vcmc 1k
+vrefc vrefc 0 {vdd}
+irefc vrefc irefc 1u
+xch   vinc vcmc voutc irefc p1 p1_in p2 p2_cm rst_int bp_en bn_en t5 t4 t3 t2 t1 t0 vdd 0 integrator
+vvv   vv_s 0 pulse(0 {vdd} 21u 2n 2n 1.5u 20u)
+rvv   vv_s vv 1k
+xnsa  vv 0 0 vdd vdd vv_b sky130_fd_sc_hd__inv_1
+xnsb  vv_b 0 0 vdd vdd vv_d sky130_fd_sc_hd__inv_1
+xns   voutc vns vv_d vv_b vdd 0 tgate
+xcn1  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn2  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 .meas tran v_lo_a find v(vout) at=41.995u
 .meas tran v_lo_b find v(vout) at=61.995u
 .meas tran v_hi_a find v(vout) at=141.995u
 .meas tran v_hi_b find v(vout) at=161.995u
 .meas tran droop_mv param='1000*max(abs(v_lo_b-v_lo_a), abs(v_hi_b-v_hi_a))'
+.meas tran n_lo_a find v(vns) at=42.6u
+.meas tran n_lo_b find v(vns) at=62.6u
+.meas tran n_hi_a find v(vns) at=142.6u
+.meas tran n_hi_b find v(vns) at=162.6u
+.meas tran droop_ch_mv param='1000*max(abs(n_lo_b-n_lo_a), abs(n_hi_b-n_hi_a))'
+.meas tran c_lo_a find v(voutc) at=42.5u
+.meas tran c_lo_b find v(voutc) at=59.995u
+.meas tran c_hi_a find v(voutc) at=142.5u
+.meas tran c_hi_b find v(voutc) at=159.995u
+.meas tran off_fall_mv param='1000*max(c_lo_a-c_lo_b, c_hi_a-c_hi_b)'
 .meas tran vout_lo param='v_lo_b'
 .meas tran vout_hi param='v_hi_b'
 .tran 1n 164u 0 20n

@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l27 lab=vbp}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l28 lab=vdd}
 T {MPD vbp diode, 2.05 uA: six 0.84/2 lvt fingers,
 the finger of the OTA top sources (22), P tail (5)
-and DAC feed (1): 0.34 uA a finger.} 130 460 0 0 0.2 0.2 {}
+and DAC feed (3): 0.34 uA a finger.} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 520 0 0 {name=MPDC
 W=5
 L=1

@@ -326,14 +326,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=l57 lab=bfa}
-C {devices/lab_pin.sym} 1060 1070 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1060 1070 0 1 {name=l58 lab=qa}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=l59 lab=bfa}
 C {devices/lab_pin.sym} 1060 1040 0 1 {name=l60 lab=vss}
 T {MQA, MQB clamps: hold bfa, bfb below about 0.9 V while
 a large step starves the mirror, so the P pair and its
 tail stay in saturation (without them tp and bfb go to
 vdd and recover late: 50 ns more settling). Off at
-0.26 V in normal use.} 1170 980 0 0 0.2 0.2 {}
+0.26 V in normal use; switched by MQSA, MQSB.} 1170 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MQB
 W=0.42
 L=2
@@ -349,7 +349,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l61 lab=bfb}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l62 lab=qb}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l63 lab=bfb}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l64 lab=vss}
 T {MQB: see MQA.} 130 1240 0 0 0.2 0.2 {}
@@ -418,3 +418,45 @@ C {devices/capa.sym} 840 1640 0 0 {name=Cw8 value=5f m=1}
 C {devices/lab_pin.sym} 840 1610 0 1 {name=l87 lab=out}
 C {devices/lab_pin.sym} 840 1670 0 1 {name=l88 lab=vss}
 T {Cw1..Cw8: estimated wire loads (3 fF on each internal node, 5 fF on out), to be replaced by extraction.} -440 1760 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=MQSA
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1450 0 1 {name=l89 lab=qa}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} -20 1480 0 0 {name=l91 lab=vbn}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l92 lab=vss}
+T {MQSA, MQSB clamp switches: the clamps MQA, MQB conduct only
+while vbn is up. With the bias off, bfb rises to about 0.45 V
+(vcn less a VGS) and an unswitched MQB sank 5 nA from out:
+vout fell 40 mV (tt) and 135 mV (ff, 105 C) over the off-phase.
+2/0.5: on with vbn at 0.66 V, off with vbn at vss.} 130 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1480 0 0 {name=MQSB
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1450 0 1 {name=l93 lab=qb}
+C {devices/lab_pin.sym} 540 1510 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 500 1480 0 0 {name=l95 lab=vbn}
+C {devices/lab_pin.sym} 540 1480 0 1 {name=l96 lab=vss}
+T {MQSB: see MQSA.} 650 1420 0 0 0.2 0.2 {}

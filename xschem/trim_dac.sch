@@ -8,13 +8,17 @@ T {trim_dac: 6-bit offset-binary current trim DAC for ota_cfc. 63 unit sinks of 
 instances, one mismatch draw each) are steered to fold_a when tk = 1 and to fold_b when tk = 0 (tk_b its
 complement). A current sunk from fold_a acts like raising the op-amp's inp, so raising the code moves out up.
 Code c gives (2c - 63) Iu of difference: an input-referred level of (c - 31.5) x 2 Iu / Gm.
-Gate bias (DR-5): the units' 7 pF of gate would break the vbn restore budget, so they take their gate voltage
-from the DAC's own diode MDD (12 copies of the unit), fed by one 0.84/2 lvt finger MF on vbp (0.39 uA at tt):
-Iu = 0.39 uA / 12 = 32 nA at tt. MSG joins the gate line gline to the diode while bn_en = 1; while off, gline
-holds its voltage on its own gate capacitance and the series switches MS0..MS5 cut every unit's current.
-gline starts at 0 at power-up and is within 0.1 mV of its level after four 2.5 us on-phases (tt).
-Schematic with ota_cfc (Gm 130 uS), input-referred: step 0.470 mV at code 31 -> 32 and levels -15.56 / +15.44 mV
-at codes 0 / 63 (tt, 27 C); -12.18 / +12.07 mV (ss, -40 C); -20.07 / +19.89 mV (ff, 105 C).} -440 -560 0 0 0.35 0.35 {}
+Gate bias (DR-5): the units' gate area would break the vbn restore budget, so they take their gate voltage
+from the DAC's own diode MDD (34 copies of the unit, gates on gline like the units'), fed by three 0.84/2 lvt
+fingers MF on vbp (1.17 uA at tt): Iu = 1.17 uA / 34 = 34 nA at tt. MSG closes the diode (joins its drain dd to
+gline) while bn_en = 1; while off, gline holds its charge on the gates of all 97 units and the series
+switches MS0..MS5 cut every unit's current.
+Held line (RV-3): at the bias-off edge each unit's drain falls to vss and its channel leaves saturation, which
+takes charge from its gate: gline falls about 70 mV in every off-phase. The diode's units sit on gline too and
+do the same, and at bias-on every unit returns to saturation and gives the charge back, so gline returns to
+within a few mV of its level at once; the diode loop (1.17 uA) takes up the rest before the transfer ends.
+With the diode's gates on its own node (the first cut), that node fell to 0 in every off-phase and the 0.39 uA
+feed took the whole on-phase to recharge it and gline (dac_line_ns 1.9 us).} -440 -560 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=fold_a}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=fold_b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=vbp}
@@ -34,9 +38,9 @@ C {devices/ipin.sym} -400 150 0 0 {name=p16 lab=t0_b}
 C {devices/iopin.sym} -400 180 0 0 {name=p17 lab=vdd}
 C {devices/iopin.sym} -400 210 0 0 {name=p18 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MF
-W=0.84
+W=2.52
 L=2
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +55,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=dd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {MF feed: one finger of the OTA's P sources,
-0.39 uA at tt; off with vbp at vdd.} 130 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[11:0]
+T {MF feed: three fingers of the OTA's P sources,
+1.17 uA at tt; off with vbp at vdd. Three, not one:
+the diode loop's gm takes up gline's residual
+after bias-on within the transfer.} 130 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[33:0]
 W=0.5
 L=20
 nf=1
@@ -69,10 +75,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 lab=dd}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=dd}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=gline}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {MDD diode: twelve copies of the unit, so
-Iu = I(MF) / 12 at every corner.} 650 -60 0 0 0.2 0.2 {}
+T {MDD diode: 34 copies of the unit, gates on gline
+(drains on dd), so Iu = I(MF) / 34 at every corner:
+34 nA at tt, a step of 0.5 mV with Gm 130 uS.} 650 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSG
 W=0.42
 L=0.15
@@ -91,7 +98,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 lab=dd}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 lab=gline}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 lab=bn_en}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
-T {MSG samples the diode voltage onto gline while
+T {MSG closes the diode (dd to gline) while
 bn_en = 1; least size, least injection.} 1170 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MU5[31:0]
 W=0.5
