@@ -2,6 +2,7 @@
 #   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates
 #   make demo    the channel at typical: calibrates, integrates a DC input, prints results, writes a PNG
 #   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
+#   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -10,7 +11,7 @@ JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: build netlists rtl check demo pytest signoff clean
+.PHONY: build netlists rtl check demo pytest signoff clean crossings
 build: netlists rtl
 
 netlists: $(NETLISTS)
@@ -35,3 +36,6 @@ clean:
 
 demo: build
 	python3 -m meas.demo
+
+crossings: build
+	bash benches/crossings.sh $(JOBS)

@@ -46,6 +46,46 @@ drawn yet) unless said otherwise.
   0.2 V and settling overran by about 100 ns. Fix: clamp devices on the folding nodes and current
   moved from the P tail to the top sources (settle at tt from 1001 to 903 ns).
 
+### Off-phase hold, turn-on and the held trim line (RV-2, RV-3)
+Traced in design runs of the settle deck (tt, schematic) with the op-amp's device currents saved:
+- vout sank about 5 nA in the off-phase (40 mV over the off-phase at tt, 135 mV at ff, 105 C, with
+  2 pF on it; 0.4 V in the channel): with the bias off, the bottom mirror is off and bfb rises to vcn
+  less a VGS (0.45 V), where the clamp MQB (a 0.42/2 nfet diode on bfb) conducts: MCNB carried 5.0 nA
+  from out into bfb and MQB sank 4.8 nA of it. Removing the clamps cut the drift 15-fold but cost
+  40 ns of settling (bfb swings to 1.77 V in a step). Fix: the clamps' sources go to vss through
+  MQSA, MQSB (2/0.5, gate vbn), on only while the bias is. Off-phase fall of vout (settle deck, 2 pF
+  connected): 40 -> 7.7 mV (tt), 5.3 -> 4.1 mV (ss), 135 -> 4.4 mV (ff, 105 C); settle_ns unchanged.
+  In the channel's case (droop deck, next stage switched by vout_valid, 105 C) vout now falls 46 /
+  101 / 21 mV over the off-phase at tt / ss / ff (it fell 0.75 V at tt, 105 C before).
+- Turn-on dip: most of the 57 mV was the off-phase drift above; measured from the level just before
+  bias-on, vout dips 10-13 mV at every corner and is back within 0.2 us, before p2 closes. The folding
+  nodes still fall to 0.12-0.25 V for about 100 ns: the N tail's rail vbn is back in about 60 ns and
+  vbp in about 220 ns (0.8 pF of source gates slewed by 2 uA). Tried: a long vbn switch (L = 6 and
+  20 um) to slow the N side (dip 10.8 -> 8.5 mV, vbp's restore 30 ns later: not kept); stronger fold
+  clamps MRA, MRB (1/0.5 and 3/0.5: fold nodes held at 0.28 / 0.40 V, dip 9.7 / 9.3 mV, no settling
+  gain: not kept); current-limited fold clamps switched by vbp (no change to the drift: the clamps
+  were not its cause; not kept). Left as it is: the dip ends before the transfer.
+- restore_ns read 680-810 ns because the settle deck judged the rails up to p2's opening: the rails
+  are back within 0.5 mV 220-250 ns after bias on, then the transfer's fold-node swings kick them
+  4.5-9.4 mV through the bias devices' gate-drain capacitance. The deck now prints the restore
+  (judged before the transfer) and the kick (kick_mv) apart.
+- Held trim line (RV-3): gline fell 70 mV at every bias-off and took the whole on-phase to climb
+  back. Two causes, found from gline's waveform: (1) at bias-off each unit's drain falls to vss and its
+  channel leaves saturation, taking charge from the gate line (about a third of the channel charge of
+  63 units at VGS - VT of about 0.1 V: 150-200 fC); (2) the diode MDD's gates were on its own node dd,
+  which fell to 0 in every off-phase, so at bias-on MSG shared gline's charge with 12 discharged diode
+  gates and the 0.39 uA feed recharged both over 2 us. Fix: the diode's units have their gates on
+  gline and only their drains on dd, so every unit on the line leaves and re-enters saturation
+  together and gives back at bias-on what it took at bias-off; the feed MF is three fingers (1.17 uA)
+  for the loop's gm, and the diode 34 units so that Iu = 34 nA (step 0.5 mV at tt). dac_line_ns
+  1.87 us -> 1.24 us (tt, settle deck): the line stops moving (within 0.1 mV of its end-of-on-phase
+  level) about 1.5 us after bias on, before p2 opens at tick 4, where the transfer's end value is set
+  (design run with a 36-unit diode). Not met: the architecture's 'within a tenth of an LSB through the
+  off-phase and the transfer' (0.13 mV of gate voltage for a tenth of an LSB at the range's ends, in
+  weak inversion): the line still falls 63-82 mV (dac_drop_mv) in every off-phase, while the units
+  are off, and is about 10 mV low when p2 closes. No topology that cuts the units' current with
+  the bias off and keeps their channel charge was found in the time given; listed in signoff/pending.
+
 ### ullint_ctrl
 - Too many flip-flops: Yosys recoded the 3-bit cycle state one-hot (40 flip-flops). Fix: synth -nofsm:
   37, of which 9 on the free-running clock (budget 20); 14 on an event clock that runs at the 9 edges
