@@ -2,6 +2,12 @@
 * Timing as the controller's (tick 500 ns, cycle 20 us). Cycle 0 resets Ci; cycles 1 and 2 transfer
 * vin - vcm = -0.6 V (vout 0.8 -> 0.65 -> 0.5 V); cycle 3 turns the bias on with no transfer; cycles
 * 4..7 transfer +0.6 V (0.5 -> 1.1 V); cycle 8 again has no transfer.
+* A cycle with no transfer is the channel's store cycle (the only one in which the bias comes on and
+* the integrator holds): the sample before it has p1_in off and p2_cm held on from tick 1, so Cs's
+* left plate stays on vcm (the input shorted inside, as in calibration). With the input sampled in
+* that cycle instead, p2_cm's edge moved Cs's left plate by 0.6 V while its right plate floated, and
+* the right plate's 1.4 V leaked through the open S3 into the summing node (3.4 mV at ff, 1.62 V,
+* 105 C): a sequence that the controller never makes.
 * droop_mv: |vout 5 ns before tick 4 of a cycle with no transfer - vout at the same tick of the cycle
 * before|, the worse of 0.5 V and 1.1 V. The row runs it at 105 C.
 * The channel's case runs beside it on the same controls: a second integrator (xch, own vin, vcm and
@@ -22,6 +28,15 @@ vp2   p2_s 0 pwl(0 0
 + 100.5u 0 100.502u {vdd} 102u {vdd} 102.002u 0
 + 120.5u 0 120.502u {vdd} 122u {vdd} 122.002u 0
 + 140.5u 0 140.502u {vdd} 142u {vdd} 142.002u 0)
+* p2_cm and p1_in: normal cycles, but store-cycle timing around cycles 3 and 8
+vp2c  p2c_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0 20.5u 0 20.502u {vdd} 22.5u {vdd}
++ 22.502u 0 40.5u 0 40.502u {vdd} 62.5u {vdd} 62.502u 0 80.5u 0 80.502u {vdd} 82.5u {vdd} 82.502u 0
++ 100.5u 0 100.502u {vdd} 102.5u {vdd} 102.502u 0 120.5u 0 120.502u {vdd} 122.5u {vdd} 122.502u 0
++ 140.5u 0 140.502u {vdd} 162.5u {vdd} 162.502u 0)
+vp1i  p1i_s 0 pwl(0 0 3u 0 3.002u {vdd} 19.5u {vdd} 19.502u 0 23u 0 23.002u {vdd} 39.5u {vdd}
++ 39.502u 0 63u 0 63.002u {vdd} 79.5u {vdd} 79.502u 0 83u 0 83.002u {vdd} 99.5u {vdd} 99.502u 0
++ 103u 0 103.002u {vdd} 119.5u {vdd} 119.502u 0 123u 0 123.002u {vdd} 139.5u {vdd} 139.502u 0
++ 163u 0 163.002u {vdd} 179.5u {vdd} 179.502u 0)
 
 * the channel's case
 rinc  vin_s vinc 1k

@@ -1,9 +1,11 @@
 * integrator_fixture: what the integrator benches (settle, droop) share. The deck that includes it
-* gives the sources vin_s (input level), rst_s (rst_int) and p2_s (p2), and the parameter vcmv.
+* gives the sources vin_s (input level), rst_s (rst_int), p2_s (p2), p2c_s (p2_cm) and p1i_s (p1_in),
+* and the parameter vcmv.
 * - the integrator on a fixed supply, loaded by its next stage (2 pF, two 1 pF MIM units);
 * - vcm and vin through 1 kohm; the 1 uA bench reference into iref from its own supply;
 * - the controller's timing (tick 500 ns, cycle 20 us), each control through 1 kohm with 2 ns edges:
-*   bias on in ticks 0..4, p2_cm in ticks 1..4, p1 in ticks 6..37, p1_in in ticks 6..38;
+*   bias on in ticks 0..4, p1 in ticks 6..37 (p2_cm in ticks 1..4 and p1_in in ticks 6..38 in a
+*   normal cycle: the deck's sources);
 * - trim code 32 (mid-scale).
 .include ../spice/integrator.spice
 
@@ -19,11 +21,9 @@ vbn   bn_s 0 pulse(0 {vdd} 0 2n 2n 2.5u 20u)
 rbn   bn_s bn_en 1k
 rrst  rst_s rst_int 1k
 rp2   p2_s p2 1k
-vp2c  p2c_s 0 pulse(0 {vdd} 0.5u 2n 2n 2u 20u)
 rp2c  p2c_s p2_cm 1k
 vp1   p1_s 0 pulse(0 {vdd} 3u 2n 2n 16u 20u)
 rp1   p1_s p1 1k
-vp1i  p1i_s 0 pulse(0 {vdd} 3u 2n 2n 16.5u 20u)
 rp1i  p1i_s p1_in 1k
 vt5   t5_s 0 {vdd}
 rt5   t5_s t5 1k

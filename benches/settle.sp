@@ -30,6 +30,8 @@ vrst  rst_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0
 + 20.5u 0 20.502u {vdd} 22.5u {vdd} 22.502u 0 40.5u 0 40.502u {vdd} 42.5u {vdd} 42.502u 0
 + 60.5u 0 60.502u {vdd} 62.5u {vdd} 62.502u 0)
 vp2   p2_s 0 pulse(0 {vdd} 80.5u 2n 2n 1.5u 20u)
+vp2c  p2c_s 0 pulse(0 {vdd} 0.5u 2n 2n 2u 20u)
+vp1i  p1i_s 0 pulse(0 {vdd} 3u 2n 2n 16.5u 20u)
 
 * the channel's case: a second integrator on the same controls, with its own input, vcm, reference and a
 * next stage switched by vout_valid (ticks 2..4 of every cycle but the first)

@@ -29,9 +29,9 @@ C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=vcp}
 C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTN
-W=11
+W=14
 L=1
-nf=11
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,9 +151,9 @@ C {devices/lab_pin.sym} 1020 260 0 0 {name=l23 lab=inn}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l24 lab=tp}
 T {MP2: see MP1 (inn side, lands on bfb).} 1170 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MSA
-W=18.48
+W=23.52
 L=2
-nf=22
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,9 +175,9 @@ VSD 0.26 V at tt (VDSAT 0.19 V), set by vcp: the least
 that leaves the cascode saturated at a 1.1 V output
 at ss, 1.62 V, 105 C.} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 520 0 0 {name=MSB
-W=18.48
+W=23.52
 L=2
-nf=22
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -59,7 +59,7 @@ T {MF feed: three fingers of the OTA's P sources,
 1.17 uA at tt; off with vbp at vdd. Three, not one:
 the diode loop's gm takes up gline's residual
 after bias-on within the transfer.} 130 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[33:0]
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[26:0]
 W=0.5
 L=20
 nf=1
