@@ -12,11 +12,11 @@ out rises with inp: a current sunk from fold_a acts like raising inp (the trim D
 All biases come from ddsb_bias: vbp (P sources and tail, 0.33 uA a 0.84/2 finger), vbn (N tail), vcp, vcn.
 With vbp at vdd and vbn at vss (bias off) every branch is off.
 Current split: the N pair takes most (better gm/Id, and half of its tail returns as output slew current);
-the sources carry N half-tail + branch + half the DAC, so a rising step gets 6.6 uA.
-Schematic, bias on, trim code 32, tt: Gm 130 uS (N 111 + P 19), 17.7 uA with the DAC, branch 1.7 uA;
-input offset sigma 1.6 mV (20 mismatch samples, with the DAC).
-Least DC gain over vout 0.5..1.1 V: 75.7 dB (tt), 74.4 (ss), 71.6 (ff); phase margin in the transfer
-loop 87 / 95 / 86 deg, in the reset loop 78 / 79 / 78 deg (benches gain and loop).} -440 -560 0 0 0.35 0.35 {}
+the sources carry N half-tail + branch + half the DAC.
+Schematic, bias on, trim code 32 (benches gain, gain_pairs, loop, signoff sim, 2026-12-25): N pair 12.7 /
+13.1 / 12.3 uA and P pair 1.87 / 1.81 / 1.92 uA at tt / ss / ff; 22.6 uA with the DAC (tt); least DC gain over
+vout 0.5..1.1 V 74.8 / 73.4 / 71.7 dB; phase margin in the transfer loop 87.6 / 92.5 / 85.8 deg, in the reset
+loop 77.5 / 78.2 / 77.8 deg.} -440 -560 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=out}
@@ -46,9 +46,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {MTN N tail, 10.0 uA: eleven 1/1 fingers, the finger of the
-iref diode MB0 in ddsb_bias. W/L 11: VDSAT 0.09 V,
-with 0.14 V of VDS at ss, 1.62 V, -40 C.} 130 -60 0 0 0.2 0.2 {}
+T {MTN N tail, 12.7 uA: fourteen 1/1 fingers, the finger of the
+iref diode MB0 in ddsb_bias. Fourteen, not eleven: the slew
+and Gm that bring settle_ns from 918 to 855 ns at ss.
+W/L 14: VDSAT about 0.09 V.} 130 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MN1
 W=30
 L=1
@@ -67,8 +68,8 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 lab=fold_a}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l6 lab=tn}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=inp}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {MN1, MN2 N pair, 5.0 uA each: weak inversion,
-gm/Id 22/V (111 uS); 30 um2 for 0.7 mV of
+T {MN1, MN2 N pair, 6.3 uA each: weak inversion,
+gm/Id about 22/V; 30 um2 for 0.7 mV of
 offset sigma. L = 1: gds 0.6 uS.} 650 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN2
 W=30
@@ -168,9 +169,10 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l26 lab=fold_a}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l27 lab=vbp}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l28 lab=vdd}
-T {MSA, MSB top sources, 7.7 uA each = N half-tail 5.0
-+ branch 1.7 + half the DAC 1.0: twenty-two 0.84/2 lvt
-fingers (they track the lvt tail). 37 um2, gm/Id 10/V.
+T {MSA, MSB top sources, 9.8 uA each = N half-tail 6.3
++ branch 2.3 + half the DAC 1.2: twenty-eight 0.84/2 lvt
+fingers (they track the lvt tail): the rising slew
+current. 47 um2, gm/Id about 10/V.
 VSD 0.26 V at tt (VDSAT 0.19 V), set by vcp: the least
 that leaves the cascode saturated at a 1.1 V output
 at ss, 1.62 V, 105 C.} 130 460 0 0 0.2 0.2 {}
