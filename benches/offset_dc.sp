@@ -7,16 +7,24 @@
 * With unity feedback, vout - vcm is the op-amp's input-referred offset plus the DAC's level (the
 * op-amp's 70 dB of gain leaves 0.03% of it out). For each code 0..63 the trim bits' sources are
 * altered, an operating point is taken and vout - vcm recorded.
-* Sign convention: a higher code moves vout up (the DAC sinks more from fold_a, as a higher inp would):
-* os(63) > os(0) and step_mv > 0 (tt, nominal: step 0.47 mV).
+* Sign convention: a higher code moves vout up (the DAC sinks more from fold_a, as a higher inp
+* would), so os(63) > os(0) and step_mv > 0. signoff sim at tt on the schematic, no mismatch:
+* os(0) = -15.56 mV, os(63) = +15.44 mV, step_mv = 0.492 mV, step_mid_mv = 0.470 mV.
 * Prints (names fixed):
 *   os_code_NN_mv = vout - vcm at code NN (00..63), in mV, one line a code, in code order;
-*   os_points = 64, the number of operating points taken (each one is checked, see below).
-* Figures, from these lines by the post script meas.offset_dc (its docstring gives the formulas):
-*   offset_pre_mv (os at the DAC's zero, the mean of codes 31 and 32), step_mv ((os(63) - os(0)) / 63,
-*   signed), dnl_max_lsb, inl_max_lsb (in LSB of the sample's own mean step), range_lo_mv and
-*   range_hi_mv (os at codes 0 and 63 less offset_pre_mv), reach_mv (the nearer end of the trim range
-*   from zero offset; negative when no code can cancel the offset).
+*   os_points = 64, the number of operating points taken.
+* Figures, from these lines by the post script meas.offset_dc (its docstring gives the formulas),
+* offsets os(c) in mV, steps in LSB of the sample's own mean step:
+*   offset_pre_mv  os at the DAC's zero level: the mean of codes 31 and 32
+*   step_mv        mean step (os(63) - os(0)) / 63, signed as measured
+*   step_mid_mv    os(32) - os(31), the step at mid-scale
+*   dnl_max_lsb    largest |DNL| over the 63 transitions; dnl_code: the code entered by the worst
+*   inl_max_lsb    largest |INL| against the line through codes 0 and 63
+*   range_lo_mv, range_hi_mv   os(0) and os(63) less offset_pre_mv
+*   reach_mv       distance from zero offset to the nearer end of the range (codes 0, 63); negative
+*                  when no code can cancel the offset
+* Cost: 64 operating points, each by gmin stepping (direct Newton does not converge from the
+* initial state, nor from the last code's solution in a dc sweep); about 12 s of one core a sample.
 * A failed operating point voids the run: before each op every earlier plot is destroyed, so a failed
 * op leaves no vout to read, and the deck quits with exit code 1; so does an op whose vout - vcm lies
 * outside +-100 mV (no loop at rest is there: the trim range is +-20 mV at ff). ngspice's transient
