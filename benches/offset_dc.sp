@@ -24,7 +24,8 @@
 *   reach_mv       distance from zero offset to the nearer end of the range (codes 0, 63); negative
 *                  when no code can cancel the offset
 * Cost: 64 operating points, each by gmin stepping (direct Newton does not converge from the
-* initial state, nor from the last code's solution in a dc sweep); about 12 s of one core a sample.
+* initial state, nor from the last code's solution in a dc sweep); a sample takes 14.4 / 14.6 /
+* 10.8 s of one core at tt / ss / ff (signoff sim, 20 samples, two at a time).
 * A failed operating point voids the run: before each op every earlier plot is destroyed, so a failed
 * op leaves no vout to read, and the deck quits with exit code 1; so does an op whose vout - vcm lies
 * outside +-100 mV (no loop at rest is there: the trim range is +-20 mV at ff). ngspice's transient
