@@ -35,3 +35,19 @@ clean:
 
 demo: build
 	python3 -m meas.demo
+
+# Layout of the drawn block (layout/ota_cfc.tcl, Magic and the kit's device procedures) and its plot.
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout layout-png
+layout: build/layout/ota_cfc.gds
+build/layout/ota_cfc.gds: layout/ota_cfc.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_cfc.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -i 'error\|ota_cfc.tcl:' build/layout.log && exit 1 || true
+	@test -s $@ || { cat build/layout.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^ota_cfc:' build/layout.log
+
+layout-png: docs/ota_cfc_layout.png
+docs/ota_cfc_layout.png: build/layout/ota_cfc.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/ota_cfc.gds $@

@@ -393,28 +393,3 @@ C {devices/lab_pin.sym} 1060 1330 0 1 {name=l70 lab=fold_b}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l71 lab=fold_b}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l72 lab=vdd}
 T {MRB: see MRA.} 1170 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1640 0 0 {name=Cw1 value=3f m=1}
-C {devices/lab_pin.sym} 0 1610 0 1 {name=l73 lab=fold_a}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l74 lab=vss}
-C {devices/capa.sym} 120 1640 0 0 {name=Cw2 value=3f m=1}
-C {devices/lab_pin.sym} 120 1610 0 1 {name=l75 lab=fold_b}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l76 lab=vss}
-C {devices/capa.sym} 240 1640 0 0 {name=Cw3 value=3f m=1}
-C {devices/lab_pin.sym} 240 1610 0 1 {name=l77 lab=bfa}
-C {devices/lab_pin.sym} 240 1670 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 360 1640 0 0 {name=Cw4 value=3f m=1}
-C {devices/lab_pin.sym} 360 1610 0 1 {name=l79 lab=bfb}
-C {devices/lab_pin.sym} 360 1670 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} 480 1640 0 0 {name=Cw5 value=3f m=1}
-C {devices/lab_pin.sym} 480 1610 0 1 {name=l81 lab=mir}
-C {devices/lab_pin.sym} 480 1670 0 1 {name=l82 lab=vss}
-C {devices/capa.sym} 600 1640 0 0 {name=Cw6 value=3f m=1}
-C {devices/lab_pin.sym} 600 1610 0 1 {name=l83 lab=tn}
-C {devices/lab_pin.sym} 600 1670 0 1 {name=l84 lab=vss}
-C {devices/capa.sym} 720 1640 0 0 {name=Cw7 value=3f m=1}
-C {devices/lab_pin.sym} 720 1610 0 1 {name=l85 lab=tp}
-C {devices/lab_pin.sym} 720 1670 0 1 {name=l86 lab=vss}
-C {devices/capa.sym} 840 1640 0 0 {name=Cw8 value=5f m=1}
-C {devices/lab_pin.sym} 840 1610 0 1 {name=l87 lab=out}
-C {devices/lab_pin.sym} 840 1670 0 1 {name=l88 lab=vss}
-T {Cw1..Cw8: estimated wire loads (3 fF on each internal node, 5 fF on out), to be replaced by extraction.} -440 1760 0 0 0.22 0.22 {}

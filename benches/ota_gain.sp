@@ -1,0 +1,117 @@
+* ota_gain: open-loop DC gain of ota_cfc alone, over a 0.5 to 1.1 V output (hand-written deck).
+* The bench holds no other project cell, so that the row is met on ota_cfc's extracted layout: a
+* fixture of kit devices stands in for ddsb_bias and trim_dac.
+* Bias fixture: ddsb_bias's on-state path, device for device, without its switches (none carries
+*   current when on, but the vbp branch's foot switch MSP, kept): one 1 uA bench reference into the
+*   diode MB0 (1/1) gives vbn; MB1 (2 x 1/1) mirrors 2 uA into the vbp diode MPD (six 0.84/2 lvt
+*   fingers, the unit of the op-amp's sources) under its cascode MPDC (5/1 on vcp); MB2 (0.42/4)
+*   feeds the vcp diode (two 0.42/8 in series); MCM1/MCM2 copy that current into the vcn diode (two
+*   0.5/20 in series). So the rails follow ddsb_bias at every corner.
+* Trim DAC at code 32 (fixture): its feed MF (one 0.84/2 lvt finger on vbp) into the diode of twelve
+*   0.5/20 units; 32 units sink from fold_a (bit 5) and 31 from fold_b (bits 4..0), as trim_dac's
+*   units at that code (about 33 nA each at tt).
+* Load: the next stage's 2 pF (two 1 pF MIM units); inp on vcm = 0.8 V through 1 kohm.
+* Servo (measuring fixture), as in gain.sp: a 1 GH inductor closes the loop at DC from out to inn
+* through a level shift vsh, so out settles at vset = 0.8 V + vsh + Vos; a 1 F capacitor feeds the AC
+* test signal into inn. At 1 Hz the inductor is open and the capacitor shorted, so v(out)/v(inn) is
+* the open-loop gain below the first pole.
+* gain_min_db: least gain over vset = 0.50, 0.55 .. 1.10 V; a point whose output misses its target by
+* more than 5 mV (a failed operating point) counts as 0 dB.
+* Also printed, at vout = 0.8 V: the fixture's rails (vbn_v, vbp_v, vcn_v, vcp_v), the op-amp's
+* supply current (i_ota_ua, the DAC sinks' current included, since it flows through the op-amp's
+* sources) and the DAC sinks' current on each side (i_dac_a_ua, i_dac_b_ua). No device probes: an
+* extracted layout renumbers its devices.
+
+vsupo vddo 0 {vdd}
+vsupb vddb 0 {vdd}
+vcm   vcm_s 0 0.8
+rcm   vcm_s inp 1k
+
+xota  inp inn out fold_a fold_b vbn vbp vcn vcp vddo 0 ota_cfc
+xcl1  out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcl2  out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ---- bias fixture (ddsb_bias's on-state devices) ----
+iref  vddb vbn 1u
+xmb0  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmb1  vbp vbn pb 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145
+xmsp  pb vddb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmpd  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=5.04 l=2 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 nrd=0.0575 nrs=0.0575
+xmpdc vbp vcp pdx vddb sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+xmb2  vcp vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmcp1 cpx vcp vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmcp2 vcp vcp cpx vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmcm1 cmx vcp vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmcm2 vcn vcp cmx vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmcn1 vcn vcn cnx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xmcn2 cnx vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+
+* ---- trim DAC at code 32 (fixture: trim_dac's feed, diode and units) ----
+xmf   dd vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
+xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=12
+vida  fold_a sa 0
+vidb  fold_b sb 0
+xmua  sa dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=32
+xmub  sb dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=31
+
+* ---- servo fixture ----
+lsv   out nsv 1e9
+vsh   nsv inn dc 0
+csv   inn vac 1
+vac   vac 0 dc 0 ac 1
+
+.nodeset v(out)=0.8 v(inn)=0.8 v(vbn)=0.65 v(vbp)=1.1 v(xota.tn)=0.2 v(xota.tp)=1.1
++ v(fold_a)=1.4 v(fold_b)=1.4 v(xota.bfa)=0.25 v(xota.bfb)=0.25 v(xota.mir)=0.65
+
+.control
+* results live in the const plot (each analysis opens a new plot)
+let gmin = 1000
+let gcur = 0
+let vset = 0
+let k = 0
+let i_o = 0
+let i_a = 0
+let i_b = 0
+let vbn_v = 0
+let vbp_v = 0
+let vcn_v = 0
+let vcp_v = 0
+while const.k < 13
+  let const.vset = 0.5 + 0.05*const.k
+  let shift = const.vset - 0.8
+  alter vsh dc = $&shift
+  ac lin 1 1 1
+  let const.gcur = db(v(out)/v(inn))
+  op
+  let err = abs(v(out) - const.vset)
+  if err > 5e-3
+    let const.gcur = 0
+  end
+  let gg = const.gcur
+  let gm = const.gmin
+  if gg < gm
+    let const.gmin = gg
+  end
+  let kk = const.k
+  if kk = 6
+    let const.i_o = -i(vsupo)*1e6
+    let const.i_a = i(vida)*1e6
+    let const.i_b = i(vidb)*1e6
+    let const.vbn_v = v(vbn)
+    let const.vbp_v = v(vbp)
+    let const.vcn_v = v(vcn)
+    let const.vcp_v = v(vcp)
+  end
+  let const.k = kk + 1
+end
+setplot const
+echo "gain_min_db = $&gmin"
+echo "i_ota_ua = $&i_o"
+echo "i_dac_a_ua = $&i_a"
+echo "i_dac_b_ua = $&i_b"
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+echo "vcn_v = $&vcn_v"
+echo "vcp_v = $&vcp_v"
+.endc
+.end
