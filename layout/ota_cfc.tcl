@@ -75,18 +75,18 @@ set floorplan {
         {{-TTTTT- {T MTP}} {AB {A MRA B MRB} - 1.2}}
         {{- {- MCA} vdd} {A {A MCA}} {B {B MCB}} {B {B MCB}} {A {A MCA}} {- {- MCA} vdd}}
     }}
-    {N1 ptap vss 0 below:PC:2.5 {
-        {{-AABBBBAA- {A MN1 B MN2}}}
-        {{-TTTTTT- {T MTN}}}
-        {{-TTTTT- {T MTN}}}
-    }}
-    {PP nwell tp right:N1:2.0 top:N1 {
+    {PP nwell tp right:PC:2.0 top:PC {
         {{-AABBBBAA- {A MP1 B MP2}}}
     }}
-    {N2 ptap vss left:PP below:PP:2.5 {
+    {N2 ptap vss 0 below:PC:2.5 {
         {{- {- MCNA} vss} {A {A MCNA}} {B {B MCNB}} {- {- MCNA} vss}
          {AB {A MQA B MQB}}}
         {{- {- MKA} vss} {AB {A MKA B MKB}} {- {- MKA} vss}}
+    }}
+    {N1 ptap vss 19.5 below:PC:2.5 {
+        {{-AABBBBAA- {A MN1 B MN2}}}
+        {{-TTTTTT- {T MTN}}}
+        {{-TTTTT- {T MTN}}}
     }}
 }
 
@@ -97,29 +97,37 @@ set trunks {
     {vdd    P.l    {P PC}   0.6}
     {vdd    P.r    P        0.6}
     {vdd    PC.r   PC       0.6}
-    {vss    N1.l   N1       0.6}
-    {vss    N1.r   N1       0.6}
     {vss    N2.l   N2       0.6}
     {vss    N2.r   N2       0.6}
-    {fold_a 2.0    {P PC N1}}
-    {fold_b 2.7    {P PC N1}}
-    {tn     5.0    N1}
-    {vbn    7.0    N1}
-    {vbp    8.0    {P PC}}
-    {vcp    10.0   PC}
-    {inp    14.9   {N1 PP}}
-    {inn    15.6   {N1 PP}}
-    {out    17.3   {PC N2}}
-    {mir    18.0   {PC N2}}
-    {bfa    18.7   {PP N2}}
-    {bfb    19.4   {PP N2}}
-    {tp     21.0   {PC PP}}
-    {vcn    24.0   N2}
+    {vss    N1.l   N1       0.6}
+    {vss    N1.r   N1       0.6}
+    {fold_a 18.7   {P PC N1}}
+    {fold_b 21.1   {P PC N1}}
+    {vbp    7.0    {P PC}}
+    {vcp    9.0    PC}
+    {tp     23.0   {PC PP}}
+    {inp    27.5   {PP N1}}
+    {inn    28.2   {PP N1}}
+    {tn     22.5   N1}
+    {vbn    23.5   N1}
+    {out    4.0    {PC N2}}
+    {mir    4.7    {PC N2}}
+    {vcn    3.0    N2}
+    {bfa    25.5   PP}
+    {bfb    26.2   PP}
+    {bfa    9.6    N2}
+    {bfb    10.3   N2}
 }
 # Straps (m4, horizontal): {NET Y X0 X1}, a via3 to each trunk of NET that they cross.
 set straps {
-    {vss    -56.2  13.6 16.7}
+    {bfa    -37.4  9.3  25.8}
+    {bfb    -38.2  10.0 26.5}
+    {vss    -44.0  13.3 19.9}
 }
+
+# Rail order in every row: the A side, then the rest (supplies, tails, biases), then the B side, so
+# that a quiet rail lies between the two halves of every pair of nets.
+set railorder {inp mir fold_a bfa * fold_b bfb out inn}
 
 # ---- Rules and pitches (um) ---------------------------------------------------------------------
 set RW  0.32    ;# m2 rail width
@@ -306,6 +314,12 @@ proc resolve {spec} {
         default {die "placement $spec?"}
     }
 }
+proc railrank {n} {
+    set i [lsearch -exact $::railorder $n]
+    if {$i < 0} {set i [lsearch -exact $::railorder *]}
+    return $i
+}
+proc railcmp {a b} {return [expr {[railrank $a] - [railrank $b]}]}
 proc addnet {listvar n} {upvar $listvar l; if {$n ne "-" && [lsearch $l $n] < 0} {lappend l $n}}
 
 load $cell -silent
@@ -353,6 +367,8 @@ foreach grp $floorplan {
         }
         set x1 $x
         if {$x1 > $gx1} {set gx1 $x1}
+        set gnetsrow [lsort -command railcmp $gnetsrow]
+        set snetsrow [lsort -command railcmp $snetsrow]
         # diffusion bottom line: the top gate rail's top edge at ytop
         set yb [g [expr {$ytop - $RW/2 - ([llength $gnetsrow] - 1) * $RP - $GG - $hmax}]]
         set yg0 [expr {$yb + $hmax + $GG}]
@@ -401,6 +417,12 @@ foreach grp $floorplan {
             via1_at $rx1 $y
         }
         lappend RAILS [list $gname $n $x0 $x1 $y]
+    }
+    foreach o [array names RINGS] {
+        foreach {ox0 oy0 ox1 oy1} $RINGS($o) break
+        if {$rx0 < $ox1 + 1.5 && $rx1 > $ox0 - 1.5 && $ry0 < $oy1 + 1.5 && $ry1 > $oy0 - 1.5} {
+            die "group $gname comes within 1.5 um of group $o"
+        }
     }
     set RINGS($gname) [list $rx0 $ry0 $rx1 $ry1 $ringnet]
     puts [format "group %-3s ring %7.2f %7.2f %7.2f %7.2f" $gname $rx0 $ry0 $rx1 $ry1]
