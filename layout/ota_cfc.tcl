@@ -1,29 +1,35 @@
 # ota_cfc layout: the complementary folded-cascode op-amp drawn in Magic by script (hand-written).
 # Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_cfc.tcl
-# writes build/layout/ota_cfc.gds (and the .mag cells beside it).
+# writes build/layout/ota_cfc.gds (and the .mag cells beside it). LAYOUT_DRC=1 in the environment
+# also runs Magic's full DRC and prints its findings; LAYOUT_RAILS=1 lists every rail (to place trunks).
 #
-# Every transistor is drawn by the kit's own device procedure (sky130::sky130_fd_pr__*_draw, no guard
-# ring, gate contacts on top only). A group of rows sits in one guard ring: a p-tap ring for nfets, an
-# n-well with an n-tap ring for pfets. Wiring is straight wires and Magic's contact types only:
-#   m1 vertical   each source/drain strip down to its net's rail, each gate contact up to its rail
-#   m2 horizontal rails: strip rails below a row, gate rails above an island
-#   m3 vertical   trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
-#                 own net); the supply trunks run over the ring sides
+# Every transistor is drawn by the kit's own device procedure (sky130::sky130_fd_pr__*_draw, one
+# diffusion an "island", no guard ring, gate contacts on top only), in a cell of its own, placed by its
+# origin. A group of rows sits in one guard ring (the kit's sky130::subconn_guard_draw, a p-tap ring,
+# for nfets; sky130::nwell_draw, an n-well with an n-tap ring, for pfets). Wires are straight boxes
+# and Magic's contact types:
+#   m1 vertical    each source/drain strip down to its net's rail, each gate contact up to its rail
+#   m2 horizontal  rails: a row's strip rails below it, its gate rails above it
+#   m3 vertical    trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
+#                  own net); the supply trunks run over the rings' sides
+#   m4 horizontal  straps joining trunks of one net that lie in different columns
 # Port labels are on the m3 trunks of the top cell.
 #
-# To follow a schematic change: edit the device table (sizes as in xschem/ota_cfc.sch), the finger
-# patterns of the islands, and the trunk list. The script stops if a device's fingers in the
-# patterns do not add up to its nf, or if two trunks collide.
+# To follow a schematic change: edit the device table, the islands' finger patterns, the trunks and
+# straps. The script stops when a device's fingers in the patterns differ from its dnf, when a dummy
+# is not shorted, when two groups, two rails or two trunks of different nets come too near, or when a
+# trunk or strap finds nothing of its net.
 
 set cell ota_cfc
 set outdir build/layout
 if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 
-# ---- Devices (xschem/ota_cfc.sch) ------------------------------------------------------------
-# W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn (the
-# fingers of one device are drawn in parallel, W/dnf each; netgen merges them; W/dnf stays in the
-# model's W bin of W/nf).
+# ---- Devices (xschem/ota_cfc.sch; the reasons for the sizes are there) ---------------------------
+# W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn, W/dnf
+# wide each, in parallel (netgen merges them). MN1/MN2 are drawn as four 7.5 um fingers (the
+# schematic's 15 um fingers split in two, the same model W bin, 7..100 um) so that each pair is
+# AABBBBAA with the tail node tn on both end strips.
 #   name   kind     W      L    nf  dnf drain  gate   source body
 set devices {
     MTN    nfet     11     1    11  11  tn     vbn    vss    vss
@@ -60,10 +66,12 @@ set ports {inp inn out fold_a fold_b vbn vbp vcn vcp vdd vss}
 #   A dummy is shorted: gate, source and drain on its neighbour strip's net (or on DUMMYNET in a
 #   dummies-only island), so LVS drops it. Rows are ordered so that dummies sit on a source strip
 #   (a supply or a tail node), where their gate load does no harm.
-# Matching: the input pairs AABBBBAA (two-finger units ABBA, common centroid) with a dummy at each
-# end; MSA/MSB over four rows (6, 4, 6, 6 fingers of MSA), common centroid in x, within 1/11 row in
-# y; MCA/MCB and MCNA/MCNB (their sources differ) ABBA and AB one finger an island, between dummy
-# islands; MKA/MKB (one finger each) AB on one diffusion between dummy islands.
+# Matching: the input pairs AABBBBAA (two-finger units in ABBA, common centroid) with a dummy at each
+# end on the tail node; MSA/MSB in two-finger units over four rows (6, 4, 6, 6 fingers of MSA, 6, 6,
+# 4, 6 of MSB), common centroid in x and within 1/11 of a row in y, vdd on every end strip;
+# MCA/MCB ABBA and MCNA/MCNB AB, one finger an island (their sources differ, so they share no
+# diffusion), between dummy islands; MKA/MKB (one finger each) AB on one diffusion between dummy
+# islands; all of one pair in one orientation.
 set floorplan {
     {P nwell vdd 0 0 {
         {{-AABBBBAAAABB- {A MSA B MSB}}}

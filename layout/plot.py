@@ -12,7 +12,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (
          (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (68, 5), (69, 5), (70, 5)}
 
 
-def main(gds, png, pixels=900):
+def main(gds, png, pixels=700):
     if not os.path.isfile(gds):
         sys.exit(f"plot.py: no layout {gds}")
     view = lay.LayoutView()
