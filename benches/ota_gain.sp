@@ -7,9 +7,11 @@
 *   fingers, the unit of the op-amp's sources) under its cascode MPDC (5/1 on vcp); MB2 (0.42/4)
 *   feeds the vcp diode (two 0.42/8 in series); MCM1/MCM2 copy that current into the vcn diode (two
 *   0.5/20 in series). So the rails follow ddsb_bias at every corner.
-* Trim DAC at code 32 (fixture): its feed MF (one 0.84/2 lvt finger on vbp) into the diode of twelve
-*   0.5/20 units; 32 units sink from fold_a (bit 5) and 31 from fold_b (bits 4..0), as trim_dac's
-*   units at that code (about 33 nA each at tt).
+* Trim DAC at code 32 (fixture): its feed MF (three 0.84/2 lvt fingers on vbp, W = 2.52 nf = 3, on the
+*   op-amp's supply as in the gain bench) into the diode of 27 0.5/20 units (gates and drains on one
+*   node: trim_dac's held line at DC, its switches on); 32 units sink from fold_a (bit 5) and 31 from
+*   fold_b (bits 4..0), as trim_dac's units at that code (about 1.17 uA / 27 = 43 nA each at tt). The
+*   units' series switches are left out.
 * Load: the next stage's 2 pF (two 1 pF MIM units); inp on vcm = 0.8 V through 1 kohm.
 * Servo (measuring fixture), as in gain.sp: a 1 GH inductor closes the loop at DC from out to inn
 * through a level shift vsh, so out settles at vset = 0.8 V + vsh + Vos; a 1 F capacitor feeds the AC
@@ -18,9 +20,9 @@
 * gain_min_db: least gain over vset = 0.50, 0.55 .. 1.10 V; a point whose output misses its target by
 * more than 5 mV (a failed operating point) counts as 0 dB.
 * Also printed, at vout = 0.8 V: the fixture's rails (vbn_v, vbp_v, vcn_v, vcp_v), the op-amp's
-* supply current (i_ota_ua, the DAC sinks' current included, since it flows through the op-amp's
-* sources) and the DAC sinks' current on each side (i_dac_a_ua, i_dac_b_ua). No device probes: an
-* extracted layout renumbers its devices.
+* supply current with the DAC's (i_ota_ua: the sinks' current flows through the op-amp's sources, and
+* the feed is on the same supply, as in the gain bench) and the DAC sinks' current on each side
+* (i_dac_a_ua, i_dac_b_ua). No device probes: an extracted layout renumbers its devices.
 
 vsupo vddo 0 {vdd}
 vsupb vddb 0 {vdd}
@@ -47,8 +49,8 @@ xmcn1 vcn vcn cnx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd
 xmcn2 cnx vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * ---- trim DAC at code 32 (fixture: trim_dac's feed, diode and units) ----
-xmf   dd vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=12
+xmf   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2 nf=3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0.1151 nrs=0.1151
+xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=27
 vida  fold_a sa 0
 vidb  fold_b sb 0
 xmua  sa dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=32
