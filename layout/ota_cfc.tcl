@@ -32,22 +32,24 @@ if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 # AABBBBAA with the tail node tn on both end strips.
 #   name   kind     W      L    nf  dnf drain  gate   source body
 set devices {
-    MTN    nfet     11     1    11  11  tn     vbn    vss    vss
+    MTN    nfet     14     1    14  14  tn     vbn    vss    vss
     MN1    nfet     30     1    2   4   fold_a inp    tn     vss
     MN2    nfet     30     1    2   4   fold_b inn    tn     vss
     MTP    pfetlvt  4.2    2    5   5   tp     vbp    vdd    vdd
     MP1    pfetlvt  40     0.5  4   4   bfa    inp    tp     tp
     MP2    pfetlvt  40     0.5  4   4   bfb    inn    tp     tp
-    MSA    pfetlvt  18.48  2    22  22  fold_a vbp    vdd    vdd
-    MSB    pfetlvt  18.48  2    22  22  fold_b vbp    vdd    vdd
+    MSA    pfetlvt  23.52  2    28  28  fold_a vbp    vdd    vdd
+    MSB    pfetlvt  23.52  2    28  28  fold_b vbp    vdd    vdd
     MCA    pfet     8      1    2   2   mir    vcp    fold_a vdd
     MCB    pfet     8      1    2   2   out    vcp    fold_b vdd
     MCNA   nfet     4      1    1   1   mir    vcn    bfa    vss
     MCNB   nfet     4      1    1   1   out    vcn    bfb    vss
     MKA    nfet     4      2    1   1   bfa    mir    vss    vss
     MKB    nfet     4      2    1   1   bfb    mir    vss    vss
-    MQA    nfet     0.42   2    1   1   bfa    bfa    vss    vss
-    MQB    nfet     0.42   2    1   1   bfb    bfb    vss    vss
+    MQA    nfet     0.42   2    1   1   bfa    bfa    qa     vss
+    MQB    nfet     0.42   2    1   1   bfb    bfb    qb     vss
+    MQSA   nfet     2      0.5  1   1   qa     vbn    vss    vss
+    MQSB   nfet     2      0.5  1   1   qb     vbn    vss    vss
     MRA    pfet     0.42   1    1   1   fold_a fold_a vdd    vdd
     MRB    pfet     0.42   1    1   1   fold_b fold_b vdd    vdd
 }
@@ -67,17 +69,20 @@ set ports {inp inn out fold_a fold_b vbn vbp vcn vcp vdd vss}
 #   dummies-only island), so LVS drops it. Rows are ordered so that dummies sit on a source strip
 #   (a supply or a tail node), where their gate load does no harm.
 # Matching: the input pairs AABBBBAA (two-finger units in ABBA, common centroid) with a dummy at each
-# end on the tail node; MSA/MSB in two-finger units over four rows (6, 4, 6, 6 fingers of MSA, 6, 6,
-# 4, 6 of MSB), common centroid in x and within 1/11 of a row in y, vdd on every end strip;
-# MCA/MCB ABBA and MCNA/MCNB AB, one finger an island (their sources differ, so they share no
-# diffusion), between dummy islands; MKA/MKB (one finger each) AB on one diffusion between dummy
-# islands; all of one pair in one orientation.
+# end on the tail node; MSA/MSB in two-finger units, seven a row over four rows (ABBABBA, BAABAAB,
+# BAABAAB, ABBABBA: 6, 8, 8, 6 fingers of MSA), cross-coupled, each row symmetric and the rows
+# symmetric about the middle, so common centroid in x and y, vdd on every end strip; MCA/MCB ABBA and
+# MCNA/MCNB AB, one finger an island (their sources differ, so they share no diffusion), between dummy
+# islands; MKA/MKB (one finger each) AB on one diffusion between dummy islands; the clamps MQA/MQB
+# AB beside MCNA/MCNB, one finger an island (sources qa, qb); their switches MQSA/MQSB AB on one
+# diffusion (the vss strip shared) beside MKA/MKB, between dummy islands; all of one pair in one
+# orientation. MTN in rows of 8 and 6 fingers, vss on every end strip.
 set floorplan {
     {P nwell vdd 0 0 {
-        {{-AABBBBAAAABB- {A MSA B MSB}}}
-        {{-BBAAAABBBB- {A MSA B MSB}}}
-        {{-AABBBBAAAA- {A MSA B MSB}}}
-        {{-BBAAAABBBBAA- {A MSA B MSB}}}
+        {{-AABBBBAABBBBAA- {A MSA B MSB}}}
+        {{-BBAAAABBAAAABB- {A MSA B MSB}}}
+        {{-BBAAAABBAAAABB- {A MSA B MSB}}}
+        {{-AABBBBAABBBBAA- {A MSA B MSB}}}
     }}
     {PC nwell vdd 0 below:P:2.0 {
         {{-TTTTT- {T MTP}} {AB {A MRA B MRB} - 1.2}}
@@ -88,13 +93,14 @@ set floorplan {
     }}
     {N2 ptap vss 0 below:PC:2.5 {
         {{- {- MCNA} vss} {A {A MCNA}} {B {B MCNB}} {- {- MCNA} vss}
-         {AB {A MQA B MQB}}}
-        {{- {- MKA} vss} {AB {A MKA B MKB}} {- {- MKA} vss}}
+         {A {A MQA}} {B {B MQB}}}
+        {{- {- MKA} vss} {AB {A MKA B MKB}} {- {- MKA} vss}
+         {- {- MQSA} vss} {AB {A MQSA B MQSB}} {- {- MQSA} vss}}
     }}
-    {N1 ptap vss 19.5 below:PC:2.5 {
+    {N1 ptap vss right:N2:2.0 below:PC:2.5 {
         {{-AABBBBAA- {A MN1 B MN2}}}
+        {{-TTTTTTTT- {T MTN}}}
         {{-TTTTTT- {T MTN}}}
-        {{-TTTTT- {T MTN}}}
     }}
 }
 
@@ -109,7 +115,7 @@ set trunks {
     {vss    N2.r   N2       0.6}
     {vss    N1.l   N1       0.6}
     {vss    N1.r   N1       0.6}
-    {fold_a 18.7   {P PC N1}}
+    {fold_a 20.0   {P PC N1}}
     {fold_b 21.1   {P PC N1}}
     {vbp    7.0    {P PC}}
     {vcp    9.0    PC}
@@ -118,6 +124,7 @@ set trunks {
     {inn    28.2   {PP N1}}
     {tn     22.5   N1}
     {vbn    23.5   N1}
+    {vbn    15.8   N2}
     {out    4.0    {PC N2}}
     {mir    4.7    {PC N2}}
     {vcn    3.0    N2}
@@ -125,17 +132,20 @@ set trunks {
     {bfb    26.2   PP}
     {bfa    9.6    N2}
     {bfb    10.3   N2}
+    {qa     12.0   N2}
+    {qb     12.7   N2}
 }
 # Straps (m4, horizontal): {NET Y X0 X1}, a via3 to each trunk of NET that they cross.
 set straps {
     {bfa    -37.4  9.3  25.8}
     {bfb    -38.2  10.0 26.5}
-    {vss    -44.0  13.3 19.9}
+    {vbn    -53.0  15.5 23.8}
+    {vss    -57.0  16.6 19.5}
 }
 
 # Rail order in every row: the A side, then the rest (supplies, tails, biases), then the B side, so
 # that a quiet rail lies between the two halves of every pair of nets.
-set railorder {inp mir fold_a bfa * fold_b bfb out inn}
+set railorder {inp mir fold_a bfa qa * qb fold_b bfb out inn}
 
 # ---- Rules and pitches (um) ---------------------------------------------------------------------
 set RW  0.32    ;# m2 rail width
