@@ -8,9 +8,9 @@
 *   feeds the vcp diode (two 0.42/8 in series); MCM1/MCM2 copy that current into the vcn diode (two
 *   0.5/20 in series). So the rails follow ddsb_bias at every corner.
 * Trim DAC at code 32 (fixture): its feed MF (three 0.84/2 lvt fingers on vbp, W = 2.52 nf = 3, on the
-*   op-amp's supply as in the gain bench) into the diode of 27 0.5/20 units (gates and drains on one
+*   op-amp's supply as in the gain bench) into the diode of 30 0.5/20 units (gates and drains on one
 *   node: trim_dac's held line at DC, its switches on); 32 units sink from fold_a (bit 5) and 31 from
-*   fold_b (bits 4..0), as trim_dac's units at that code (about 1.17 uA / 27 = 43 nA each at tt). The
+*   fold_b (bits 4..0), as trim_dac's units at that code (about 1.17 uA / 30 = 39 nA each at tt). The
 *   units' series switches are left out.
 * Load: the next stage's 2 pF (two 1 pF MIM units); inp on vcm = 0.8 V through 1 kohm.
 * Servo (measuring fixture), as in gain.sp: a 1 GH inductor closes the loop at DC from out to inn
@@ -50,7 +50,7 @@ xmcn2 cnx vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1
 
 * ---- trim DAC at code 32 (fixture: trim_dac's feed, diode and units) ----
 xmf   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2 nf=3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0.1151 nrs=0.1151
-xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=27
+xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=30
 vida  fold_a sa 0
 vidb  fold_b sb 0
 xmua  sa dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=32

@@ -9,9 +9,9 @@ instances, one mismatch draw each) are steered to fold_a when tk = 1 and to fold
 complement). A current sunk from fold_a acts like raising the op-amp's inp, so raising the code moves out up.
 Code c gives (2c - 63) Iu of difference: an input-referred level of (c - 31.5) x 2 Iu / Gm.
 Gate bias (DR-5): the units' gate area would break the vbn restore budget, so they take their gate voltage
-from the DAC's own diode MDD (34 copies of the unit, gates on gline like the units'), fed by three 0.84/2 lvt
-fingers MF on vbp (1.17 uA at tt): Iu = 1.17 uA / 34 = 34 nA at tt. MSG closes the diode (joins its drain dd to
-gline) while bn_en = 1; while off, gline holds its charge on the gates of all 97 units and the series
+from the DAC's own diode MDD (30 copies of the unit, gates on gline like the units'), fed by three 0.84/2 lvt
+fingers MF on vbp (1.17 uA at tt): Iu = 1.17 uA / 30 = 39 nA at tt. MSG closes the diode (joins its drain dd to
+gline) while bn_en = 1; while off, gline holds its charge on the gates of all 93 units and the series
 switches MS0..MS5 cut every unit's current.
 Held line (RV-3): at the bias-off edge each unit's drain falls to vss and its channel leaves saturation, which
 takes charge from its gate: gline falls about 70 mV in every off-phase. The diode's units sit on gline too and
@@ -59,7 +59,7 @@ T {MF feed: three fingers of the OTA's P sources,
 1.17 uA at tt; off with vbp at vdd. Three, not one:
 the diode loop's gm takes up gline's residual
 after bias-on within the transfer.} 130 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[26:0]
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[29:0]
 W=0.5
 L=20
 nf=1
@@ -77,9 +77,10 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 lab=dd}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=gline}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {MDD diode: 34 copies of the unit, gates on gline
-(drains on dd), so Iu = I(MF) / 34 at every corner:
-34 nA at tt, a step of 0.5 mV with Gm 130 uS.} 650 -60 0 0 0.2 0.2 {}
+T {MDD diode: 30 copies of the unit, gates on gline
+(drains on dd), so Iu = I(MF) / 30 at every corner:
+39 nA at tt, a mean step of 0.5 mV at tt (offset_dc:
+27 copies gave 0.546 mV over 20 samples).} 650 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSG
 W=0.42
 L=0.15
