@@ -1,5 +1,5 @@
 # ullint: duty-cycled switched-capacitor integrator, sky130.
-#   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates
+#   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates, the layouts
 #   make demo    the channel at typical: calibrates, integrates a DC input, prints results, writes a PNG
 #   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
 #   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
@@ -12,7 +12,7 @@ CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: build netlists rtl check demo pytest signoff clean crossings
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -25,8 +25,10 @@ include rtl/rtl.mk
 pytest:
 	python3 -m pytest -q tests
 
+# the drawn blocks alone (kind analog), then the whole channel (kind models)
+CONFIGS := signoff/ota_cfc.toml signoff/ullint.toml
 signoff: build
-	signoff run -j $(JOBS) signoff/ullint.toml
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
 check: build pytest signoff
 	@echo "== signoff/pending (open items)"; cat signoff/pending

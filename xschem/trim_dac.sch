@@ -18,7 +18,10 @@ takes charge from its gate: gline falls about 70 mV in every off-phase. The diod
 do the same, and at bias-on every unit returns to saturation and gives the charge back, so gline returns to
 within a few mV of its level at once; the diode loop (1.17 uA) takes up the rest before the transfer ends.
 With the diode's gates on its own node (the first cut), that node fell to 0 in every off-phase and the 0.39 uA
-feed took the whole on-phase to recharge it and gline (dac_line_ns 1.9 us).} -440 -560 0 0 0.35 0.35 {}
+feed took the whole on-phase to recharge it and gline (dac_line_ns 1.9 us).
+offset_dc (20 mismatch samples a corner, schematic, signoff sim, 2026-12-25): mean step 0.491 / 0.405 / 0.611 mV
+(sigma 0.020 / 0.020 / 0.021) at tt / ss / ff; worst DNL 0.38 / 0.41 / 0.35 LSB; the pre-trim offset lies at
+least 12.8 / 10.1 / 16.4 mV inside the trim range.} -440 -560 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=fold_a}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=fold_b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=vbp}
@@ -119,9 +122,11 @@ C {devices/lab_pin.sym} 1580 -30 0 1 {name=l13 lab=u5}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l15 lab=gline}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
-T {MU5 bit 5: 32 units. unit 0.5/20 (10 um2): sigma(Vt) 1.06 mV,
-gm/Id 14/V: 1.5 % a unit, mid-scale DNL sigma
-0.12 LSB (3 sigma 0.36 <= 0.5 LSB, DR-4).
+T {MU5 bit 5: 32 units. unit 0.5/20 (10 um2): sigma(Vt) 1.06 mV.
+At 39 nA the unit is near weak inversion (gm/Id well
+above the 14/V first assumed), so a unit's current
+varies more than 1.5 %: offset_dc's worst DNL over 20
+samples is 0.38-0.41 LSB (DR-4 budget 0.5 LSB).
 W = 0.5: 0.42/20 has no model at ss (Pclm < 0).} 1690 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MS5
 W=0.42
