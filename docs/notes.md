@@ -77,14 +77,73 @@ Traced in design runs of the settle deck (tt, schematic) with the op-amp's devic
   gates and the 0.39 uA feed recharged both over 2 us. Fix: the diode's units have their gates on
   gline and only their drains on dd, so every unit on the line leaves and re-enters saturation
   together and gives back at bias-on what it took at bias-off; the feed MF is three fingers (1.17 uA)
-  for the loop's gm, and the diode 34 units so that Iu = 34 nA (step 0.5 mV at tt). dac_line_ns
+  for the loop's gm, and the diode 30 units so that Iu = 39 nA (mean step 0.491 mV at tt over 20
+  samples; 27 units gave 0.546 mV, offset_dc). dac_line_ns
   1.87 us -> 1.24 us (tt, settle deck): the line stops moving (within 0.1 mV of its end-of-on-phase
   level) about 1.5 us after bias on, before p2 opens at tick 4, where the transfer's end value is set
-  (design run with a 36-unit diode). Not met: the architecture's 'within a tenth of an LSB through the
+  (design run with a 36-unit diode). At tt the line lies 0.12 mV from its DC level (offset_dc's case)
+  when p2 opens (settle deck and a DC operating point, 30-unit diode): 0.4 % of Iu, about 0.12 LSB
+  at the ends of the range. Not met: the architecture's 'within a tenth of an LSB through the
   off-phase and the transfer' (0.13 mV of gate voltage for a tenth of an LSB at the range's ends, in
   weak inversion): the line still falls 63-82 mV (dac_drop_mv) in every off-phase, while the units
   are off, and is about 10 mV low when p2 closes. No topology that cuts the units' current with
   the bias off and keeps their channel charge was found in the time given; listed in signoff/pending.
+
+### Settling margin (RV-2)
+The 800 ns aim at every corner was tried on the schematic (settle deck, signoff sim):
+- Attempt 1: top sources MSA, MSB from 22 to 28 fingers (rising slew current 7.7 -> 9.8 uA): settle at
+  ss 882 -> 843 ns (0.5 mV criterion, design deck).
+- Attempt 2: with it, the N tail from 11 to 14 fingers (Gm and falling slew): 818 ns at ss, 758 ns at
+  tt (0.5 mV criterion); with the settle deck's 0.2 mV criterion 787 / 855 / 794 ns at tt / ss / ff.
+  Kept: op-amp plus DAC on-current 22.6 uA (was 17.7), about 0.9 uW more on average.
+- With ota_cfc extracted (the rest schematic): 784 / 832 / 732 ns at tt / ss / ff.
+What is left at ss is about 200 ns of slew (0.33 V at 1.9 V/us after the transfer's wrong-way kick)
+and a linear tail slowed by the bias rails' recovery from the transfer's kick (kick_mv 5-13 mV; vcn and
+vcp recover through their 0.18 uA branches). Faster rails would need more static current in the
+vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
+
+### Layout of ota_cfc (layout/ota_cfc.tcl)
+- LVS counted the dummies: dummies with the gate on a rail and source and drain shorted on a signal
+  node stay devices (13 nfet groups against 9); only dummies with gate, source and drain on one net
+  are dropped. Fix: every dummy fully shorted, rows ordered so that the end strips are source strips
+  (input pairs AABBBBAA, the sources in two-finger units with vdd at the ends).
+- Magic LU.3: a p-diffusion lay more than 15 um from an n-tap in one 34 um wide vdd ring. Fix: two
+  rings (sources; cascodes, tail and clamps).
+- A GDS with no transistors while Magic exited 0: cells saved by a path were not found by getcell.
+  Fix: the script works inside build/layout and saves by bare name; the make target checks for a
+  fresh GDS and for error lines, since Magic exits 0 after a Tcl error.
+- Stale geometry: `load ota_cfc` read the previous run's .mag and drew over it. Fix: old .mag and
+  .gds are deleted first.
+- fold_a and fold_b rails side by side coupled 26 fF. Fix: rail order A side, quiet rail, B side, and
+  the fold trunks apart: 3.3 fF.
+- Redraw for the resized op-amp: the clamps and their switches in one row made group N2 too wide and
+  the script stopped (groups of different nets too close). Fix: the clamps in the MCNA/MCNB row, their
+  switches below them in the MKA/MKB row.
+- Extracted against schematic: the kit's corner threshold shift delvto scales with an instance's total
+  w, not w/nf, so a device drawn as separate fingers differs from its nf = N schematic instance: the
+  op-amp's supply current is -6 % at ss and +4.5 % at ff extracted (ota_gain bench).
+
+### offset_dc deck
+- In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
+  "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
+- Direct Newton does not converge for these operating points (nor from a .nodeset, a dc sweep from
+  the last code, or itl1 = 1000); each takes gmin stepping, about 12 s a sample. A failed point voids
+  the run, and the post script refuses ngspice's transient fallback ('Transient op started').
+- The first DAC (one feed finger, 12-unit diode) had a step sigma of 7-9 % with the same sample low at
+  every corner (the shared feed and diode), and a mid-scale DNL sigma of about 0.21 LSB against the
+  0.12 in the schematic's note (the units are near weak inversion, gm/Id well above the 14/V
+  assumed). With three feed fingers and a 30-unit diode: step sigma 4 % and worst DNL 0.41 LSB.
+
+### Crossings
+- droop missed at ff, 1.62 V, 105 C: 3.36 mV (limit 1). Traced: in the bench's cycle with no transfer,
+  p2_cm's edge moved Cs's left plate by 0.6 V while its right plate floated (p1 and p2 open), so the
+  right plate sat at 1.4 V, 0.22 V from the open S3's pfet gate (vdd = 1.62 V), and leaked about 7 nA
+  into the summing node (vout fell 3 mV during the bias-on phase while sum held). The controller never
+  makes that sequence: its only cycle with the bias on and no transfer is the store cycle, whose
+  input is shorted inside (p1_in off, p2_cm on). Fix: the droop deck's cycles with no transfer follow
+  the store cycle; 0.32 mV there. Kept as the project's row droop_ff_1v62.
+- droop at -40 C printed 0.023 mV, which signoff refused as a possibly missing unit prefix; right
+  (leakage falls about 1000-fold from 105 C): the bench lists droop_mv in as_printed.
 
 ### ullint_ctrl
 - Too many flip-flops: Yosys recoded the 3-bit cycle state one-hot (40 flip-flops). Fix: synth -nofsm:
