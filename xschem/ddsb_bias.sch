@@ -8,14 +8,13 @@ T {ddsb_bias: double dynamic switching bias for ota_cfc and trim_dac. Every bias
 reference current into iref (no self-biased loop, no start-up state).
 N group (bn_en): MSWN joins vbn (N tail gate) to the reference diode MB0 while bn_en = 1; MPDN pulls vbn to vss
 while bn_en = 0. Restore: iref charges the vbn rail (about 0.1 pF).
-P group (bp_en): MPUP pulls vbp to vdd while bp_en = 0; foot switch MSP cuts the 2 uA vbp branch (MB1) at the
-same time. Restore: MB1's 2 uA pulls the vbp rail (about 0.6 pF) down (DR-5 budget: 0.4 pF a uA).
-400 ns after bias on, the tails' and sources' currents are within 0.4 % of their final values (tt, ss, ff).
+P group (bp_en): MPUP pulls vbp to vdd while bp_en = 0; foot switch MSP cuts the 3.1 uA vbp branch (MB1) at the
+same time. Restore: MB1's 3.1 uA pulls the vbp rail (the sources' gates, about 1 pF with wiring) down.
+Restore before the transfer (settle deck, restore_ns, op-amp drawn): 300 ns at ss, within the 400 ns budget.
 vcp and vcn (cascode gates) stay biased: 0.18 uA each from MB2, 0.36 uA in all while off (budget 0.5 uA),
 held against switching kicks by CDP and CDN.
 bp_en_b is not used inside: both P-group switches take bp_en (the port list is fixed).
-Schematic at tt, 1.8 V, 27 C, on: vbn 0.664 V, vbp 1.185 V, vcp 0.440 V, vcn 0.924 V; 2.41 uA from vdd
-(iref excluded): 2.05 uA vbp branch + 0.36 uA cascode branches; 0.36 uA while off.} -440 -560 0 0 0.35 0.35 {}
+On: about 3.5 uA from vdd (iref excluded): 3.1 uA vbp branch + 0.36 uA cascode branches; 0.36 uA while off.} -440 -560 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=bp_en}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=bp_en_b}
@@ -49,7 +48,7 @@ T {MB0 reference diode, 1 uA: the 1/1 finger
 that MTN (ota_cfc) repeats ten times.
 Always on: it holds the level vbn returns to.} 130 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MSWN
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -67,7 +66,10 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l7 lab=bn_en}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
 T {MSWN N group: joins vbn to MB0 while bn_en = 1.
-Least size: 0.66 V passed with 1 V of gate drive.} 650 -60 0 0 0.2 0.2 {}
+1/0.15: at ss, -40 C it passes 0.73 V with 0.9 V of
+gate drive; the least size (0.42) left vbn 25 mV
+behind MB0 at 100 ns and 430 ns to settle with the
+op-amp drawn (restore_ns 437 at ss).} 650 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MPDN
 W=0.42
 L=0.15
@@ -88,9 +90,9 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 lab=bn_en_b}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
 T {MPDN N group: holds vbn at vss while bn_en = 0.} 1170 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MB1
-W=2
+W=3
 L=1
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,11 +107,12 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l14 lab=pb}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l15 lab=iref}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l16 lab=vss}
-T {MB1 vbp branch, 2.05 uA: two fingers of MB0.
-2 uA restores the 0.6 pF vbp rail in 200 ns
-(DR-5 budget 0.4 pF a uA).} 130 200 0 0 0.2 0.2 {}
+T {MB1 vbp branch, 3.1 uA: three fingers of MB0.
+The vbp rail (the sources' 0.8 pF of gate and their
+wiring) restores in 300 ns at ss; with two fingers
+it took 390 ns (DR-5 budget 0.4 pF a uA).} 130 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MSP
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -129,7 +132,7 @@ C {devices/lab_pin.sym} 540 260 0 1 {name=l20 lab=vss}
 T {MSP P group: foot switch, cuts MB1 while bp_en = 0.
 At the foot it has the full gate drive; a pfet in
 series at vbp (1.0 V) is off at ss, -40 C.
-1/0.15: 10 mV of drop at 2 uA.} 650 200 0 0 0.2 0.2 {}
+1.5/0.15: 10 mV of drop at 3 uA.} 650 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=MPUP
 W=0.42
 L=0.15
@@ -150,9 +153,9 @@ C {devices/lab_pin.sym} 1020 260 0 0 {name=l23 lab=bp_en}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l24 lab=vdd}
 T {MPUP P group: holds vbp at vdd while bp_en = 0.} 1170 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPD
-W=5.04
+W=7.56
 L=2
-nf=6
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,8 +170,8 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l26 lab=pdx}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l27 lab=vbp}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l28 lab=vdd}
-T {MPD vbp diode, 2.05 uA: six 0.84/2 lvt fingers,
-the finger of the OTA top sources (22), P tail (5)
+T {MPD vbp diode, 3.1 uA: nine 0.84/2 lvt fingers,
+the finger of the OTA top sources (28), P tail (5)
 and DAC feed (3): 0.34 uA a finger.} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 520 0 0 {name=MPDC
 W=5

@@ -69,6 +69,12 @@ Traced in design runs of the settle deck (tt, schematic) with the op-amp's devic
   are back within 0.5 mV 220-250 ns after bias on, then the transfer's fold-node swings kick them
   4.5-9.4 mV through the bias devices' gate-drain capacitance. The deck now prints the restore
   (judged before the transfer) and the kick (kick_mv) apart.
+- Restore at ss with ota_cfc drawn: restore_ns 437 ns (budget 400). vbn lagged MB0's node by 25 mV at
+  100 ns (MSWN, the least nfet, passes 0.73 V with 0.9 V of gate drive at ss, -40 C) and overshot 6 mV
+  as the N tail came on; vbp reached its level only at 350 ns (2 uA into about 1 pF with the drawn
+  sources' wiring). Fix: MSWN 1/0.15, MB1 three fingers of MB0 (3.1 uA, MPD nine fingers, MSP
+  1.5/0.15): restore_ns 298 / 299 / 304 ns at tt / ss / ff (settle deck, ota_cfc extracted, the rest
+  schematic), settle_ns 774 / 840 / 753 ns; 1 uA more while the bias is on (about 0.2 uW).
 - Held trim line (RV-3): gline fell 70 mV at every bias-off and took the whole on-phase to climb
   back. Two causes, found from gline's waveform: (1) at bias-off each unit's drain falls to vss and its
   channel leaves saturation, taking charge from the gate line (about a third of the channel charge of
