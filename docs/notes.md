@@ -102,7 +102,11 @@ The 800 ns aim at every corner was tried on the schematic (settle deck, signoff 
 - Attempt 2: with it, the N tail from 11 to 14 fingers (Gm and falling slew): 818 ns at ss, 758 ns at
   tt (0.5 mV criterion); with the settle deck's 0.2 mV criterion 787 / 855 / 794 ns at tt / ss / ff.
   Kept: op-amp plus DAC on-current 22.6 uA (was 17.7), about 0.9 uW more on average.
-- With ota_cfc extracted (the rest schematic): 784 / 832 / 732 ns at tt / ss / ff.
+- Attempt 3: top sources 34 and 40 fingers (schematic, ss, 0.5 mV criterion): 822 -> 800 -> 789 ns
+  on the rising step, 796 -> 780 -> 788 ns on the falling one: not kept (2 and 4 uA more while on
+  for 20-30 ns).
+- With ota_cfc extracted (the rest schematic): 784 / 832 / 732 ns at tt / ss / ff; with the faster
+  restore of ddsb_bias (below) 774 / 840 / 753 ns.
 What is left at ss is about 200 ns of slew (0.33 V at 1.9 V/us after the transfer's wrong-way kick)
 and a linear tail slowed by the bias rails' recovery from the transfer's kick (kick_mv 5-13 mV; vcn and
 vcp recover through their 0.18 uA branches). Faster rails would need more static current in the
