@@ -25,3 +25,19 @@ in docs/notes.md; "open" says where the answer will come from.
 | SR-1 | the integrator could not be restarted without losing its trim; no reset cycle followed the last calibration ramp | ullint_ctrl input `clr` (one biased reset cycle, trim and done kept); one biased reset cycle at the final code before done (195 cycles in all). tests/test_ctrl.py checks both, on the RTL and on the kit-cell netlist | fixed |
 | SR-2 | calibration on transistors could pick a wrong code and still meet every row (comparator polarity undefined; final code never integrated) | cmp = 1 defined as vsamp > vhold (sa_comp, ullint_ctrl, tests/test_ctrl.py); bench `calibrate` integrates ten cycles past done at the final code and prints residual_mv, held by the project's row cal_residual (at most 1.5 mV) | fixed: residual 0.29-0.84 mV over two samples at each of tt, ss, ff (schematic) |
 | SR-3 | the next stage could not tell when vout is driven | ullint_ctrl output `vout_valid` (ticks 2..4 of each driven cycle); `function` and `calibrate` connect their 2 pF next stage only while it is high | fixed: function met at tt, ss, ff with the switched load |
+
+## Review of the first landing (RV-1..RV-3) and of the work orders (WR-1..WR-5)
+
+Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), each with its view:
+"extracted" where the drawn cells' extracted netlists replace their schematics, "schematic" otherwise.
+
+| item | finding, in short | answered by | state |
+|---|---|---|---|
+| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | POWER_STATE |
+| RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | SETTLE_STATE |
+| RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes (signoff/pending, held_dac_line) |
+| WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
+| WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | POWER_COST |
+| WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered on the schematic, 20 samples a corner: mean step 0.491 / 0.405 / 0.611 mV at tt / ss / ff, worst DNL 0.38 / 0.41 / 0.35 LSB, least reach 12.8 / 10.1 / 16.4 mV |
+| WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in signoff/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
+| WR-4 | the same seed is another die in another deck | cal_model, with the model | open: the model and cal_model are not built (signoff/pending) |
