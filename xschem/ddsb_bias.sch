@@ -343,31 +343,3 @@ C {devices/lab_pin.sym} 520 1350 0 1 {name=l63 lab=vcn}
 C {devices/lab_pin.sym} 520 1410 0 1 {name=l64 lab=vss}
 T {CDN 1 pF MIM, top plate on vcn, bottom on vss:
 the same for vcn (50 mV bare, 2 mV with it).} 580 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1640 0 0 {name=Cw1 value=3f m=1}
-C {devices/lab_pin.sym} 0 1610 0 1 {name=l65 lab=vbn}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 120 1640 0 0 {name=Cw2 value=3f m=1}
-C {devices/lab_pin.sym} 120 1610 0 1 {name=l67 lab=vbp}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 240 1640 0 0 {name=Cw3 value=3f m=1}
-C {devices/lab_pin.sym} 240 1610 0 1 {name=l69 lab=vcn}
-C {devices/lab_pin.sym} 240 1670 0 1 {name=l70 lab=vss}
-C {devices/capa.sym} 360 1640 0 0 {name=Cw4 value=3f m=1}
-C {devices/lab_pin.sym} 360 1610 0 1 {name=l71 lab=vcp}
-C {devices/lab_pin.sym} 360 1670 0 1 {name=l72 lab=vss}
-C {devices/capa.sym} 480 1640 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 480 1610 0 1 {name=l73 lab=pdx}
-C {devices/lab_pin.sym} 480 1670 0 1 {name=l74 lab=vss}
-C {devices/capa.sym} 600 1640 0 0 {name=Cw6 value=2f m=1}
-C {devices/lab_pin.sym} 600 1610 0 1 {name=l75 lab=pb}
-C {devices/lab_pin.sym} 600 1670 0 1 {name=l76 lab=vss}
-C {devices/capa.sym} 720 1640 0 0 {name=Cw7 value=2f m=1}
-C {devices/lab_pin.sym} 720 1610 0 1 {name=l77 lab=cpx}
-C {devices/lab_pin.sym} 720 1670 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 840 1640 0 0 {name=Cw8 value=2f m=1}
-C {devices/lab_pin.sym} 840 1610 0 1 {name=l79 lab=cmx}
-C {devices/lab_pin.sym} 840 1670 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} 960 1640 0 0 {name=Cw9 value=2f m=1}
-C {devices/lab_pin.sym} 960 1610 0 1 {name=l81 lab=cnx}
-C {devices/lab_pin.sym} 960 1670 0 1 {name=l82 lab=vss}
-T {Cw1..Cw9: estimated wire loads (2 to 3 fF a node; the rails' loads in ota_cfc and trim_dac are their gates), to be replaced by extraction.} -440 1760 0 0 0.22 0.22 {}
