@@ -40,11 +40,13 @@ demo: build
 crossings: build
 	bash benches/crossings.sh $(JOBS)
 
-# Layout of the drawn block (layout/ota_cfc.tcl, Magic and the kit's device procedures) and its plot.
+# Layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl: Magic and the kit's device
+# procedures) and their plots. ota_cfc.tcl empties build/layout of every .mag and .gds when it starts,
+# so ddsb_bias is drawn after it.
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
-layout: build/layout/ota_cfc.gds
+layout: build/layout/ota_cfc.gds build/layout/ddsb_bias.gds
 build/layout/ota_cfc.gds: layout/ota_cfc.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_cfc.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
@@ -52,6 +54,13 @@ build/layout/ota_cfc.gds: layout/ota_cfc.tcl
 	@test -s $@ || { cat build/layout.log; echo "magic wrote no $@"; exit 1; }
 	@grep '^ota_cfc:' build/layout.log
 
-layout-png: docs/ota_cfc_layout.png
-docs/ota_cfc_layout.png: build/layout/ota_cfc.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/layout/ota_cfc.gds $@
+build/layout/ddsb_bias.gds: layout/ddsb_bias.tcl build/layout/ota_cfc.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ddsb_bias.tcl < /dev/null > build/layout_ddsb_bias.log 2>&1 || { cat build/layout_ddsb_bias.log; exit 1; }
+	@grep -i 'error\|ddsb_bias.tcl:' build/layout_ddsb_bias.log && exit 1 || true
+	@test -s $@ || { cat build/layout_ddsb_bias.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^ddsb_bias:' build/layout_ddsb_bias.log
+
+layout-png: docs/ota_cfc_layout.png docs/ddsb_bias_layout.png
+docs/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

@@ -1,6 +1,6 @@
-"""Generates docs/ota_cfc_layout.png: a plot of ota_cfc's layout (build/layout/ota_cfc.gds) in the kit's
-KLayout colours, with the implant and marker layers hidden. Run by `make layout-png` with $PYTHON_EXE
-(the Python that has the klayout module)."""
+"""Generates docs/CELL_layout.png (ota_cfc, ddsb_bias): a plot of a drawn block's layout
+(build/layout/CELL.gds) in the kit's KLayout colours, with the implant and marker layers hidden. Run by
+`make layout-png` with $PYTHON_EXE (the Python that has the klayout module)."""
 import os
 import struct
 import sys
