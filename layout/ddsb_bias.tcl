@@ -119,10 +119,10 @@ set trunks {
     {vdd     PD.l+0.35  {PD PC CDP}  0.6}
     {vss     NM.r       {NM NC CDN}  0.6}
     {vss     NC.r       {NC CDN}     0.6}
-    {vbp     25.0       {PD NM}}
-    {vcp     25.7       {PD NM PC}}
+    {bp_en   23.8       {PD NM}}
+    {vbp     24.6       {PD NM}}
+    {vcp     25.9       {PD NM PC}}
     {vcp     20.0       {PC CDP}}
-    {bp_en   26.4       {PD NM}}
     {vcn     30.0       {PC NC CDN}}
     {iref    28.2       NM}
     {bn_en   28.9       NM}
@@ -135,8 +135,10 @@ set pins {
     {bp_en_b 31.0 -6.3}
 }
 
-# Rail order in every row
-set railorder {*}
+# Rail order in every row: vcp, a static cascode gate on 1 pF, next to the devices and vdd, away from
+# the switched vbp and bp_en (in PD, 23 um of rail beside them coupled 4 and 3 fF into it); likewise
+# its trunk 1.3 um from vbp's.
+set railorder {vcp vdd * bp_en}
 
 # ---- Rules and pitches (um) ---------------------------------------------------------------------
 set RW  0.32    ;# m2 rail width
