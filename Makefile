@@ -26,7 +26,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the drawn blocks alone (kind analog), then the whole channel (kind models)
-CONFIGS := signoff/ota_cfc.toml signoff/ullint.toml
+CONFIGS := signoff/ota_cfc.toml signoff/ddsb_bias.toml signoff/ullint.toml
 signoff: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
