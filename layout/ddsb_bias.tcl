@@ -39,19 +39,19 @@ if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 # ---- Devices (xschem/ddsb_bias.sch; the reasons for the sizes are there) -------------------------
 # W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn, W/dnf
 # wide each, in parallel (netgen merges them). Mirror devices are drawn as the unit finger of the
-# devices that they mirror into: MB1 as two islands of MB0's 1/1 finger, MPD as six 0.84/2 lvt
-# fingers (the op-amp's sources' and tail's finger); the kit's corner shift follows each drawn
-# device's W, so equal fingers keep the ratios at ss and ff.
+# devices that they mirror into: MB1 as three islands of MB0's 1/1 finger, MPD as nine 0.84/2 lvt
+# fingers (the op-amp's sources' and tail's finger, the DAC feed's); the kit's corner shift follows
+# each drawn device's W, so equal fingers keep the ratios at ss and ff.
 #   name   kind     W      L    nf  dnf drain  gate     source body
 set devices {
     MB0    nfet     1      1    1   1   iref   iref     vss    vss
-    MB1    nfet     2      1    2   2   vbp    iref     pb     vss
+    MB1    nfet     3      1    3   3   vbp    iref     pb     vss
     MB2    nfet     0.42   4    1   1   vcp    iref     vss    vss
-    MSWN   nfet     0.42   0.15 1   1   iref   bn_en    vbn    vss
+    MSWN   nfet     1      0.15 1   1   iref   bn_en    vbn    vss
     MPDN   nfet     0.42   0.15 1   1   vbn    bn_en_b  vss    vss
-    MSP    nfet     1      0.15 1   1   pb     bp_en    vss    vss
+    MSP    nfet     1.5    0.15 1   1   pb     bp_en    vss    vss
     MPUP   pfet     0.42   0.15 1   1   vbp    bp_en    vdd    vdd
-    MPD    pfetlvt  5.04   2    6   6   pdx    vbp      vdd    vdd
+    MPD    pfetlvt  7.56   2    9   9   pdx    vbp      vdd    vdd
     MPDC   pfet     5      1    1   1   vbp    vcp      pdx    vdd
     MCP1   pfet     0.42   8    1   1   cpx    vcp      vdd    vdd
     MCP2   pfet     0.42   8    1   1   vcp    vcp      cpx    vdd
@@ -82,20 +82,21 @@ set bare {cpx cmx cnx}
 #   A dummy is shorted: gate, source and drain on its neighbour strip's net (or on DUMMYNET in a
 #   dummies-only island), so LVS drops it.
 # Matching:
-#   NM  the mirror: MB1's two fingers either side of MB0 (BAB, one orientation, common centroid),
-#       between dummy islands on vss; below them MB2 and the switches MSWN, MPDN and MSP, one island
+#   NM  the mirror: MB1's three fingers about MB0 (BABB, one orientation; 3:1 has no common
+#       centroid in one row: MB1's lies 2/3 of an island pitch from MB0's), between dummy islands
+#       on vss; below them MB2 and the switches MSWN, MPDN and MSP, one island
 #       each (at L = 0.15 the kit puts every other gate contact of a two-finger island below the
 #       diffusion, whatever botc says, where the strips' wires run).
-#   PD  the vbp diode MPD, six fingers between dummies on vdd; its cascode MPDC and the pull-up MPUP.
+#   PD  the vbp diode MPD, nine fingers between dummies (on the end strips' nets, vdd and pdx); its cascode MPDC and the pull-up MPUP.
 #   PC  the vcp diode MCP1/MCP2 and its copy MCM1/MCM2 on one diffusion, mirrored about their shared
 #       vdd strip: vcp | MCP2 | MCP1 | vdd | MCM1 | MCM2 | vcn.
 #   NC  the vcn diode MCN1/MCN2 on one diffusion.
 set floorplan {
     {PD nwell vdd 0 0 {
-        {{-AAAAAA- {A MPD}} {C {C MPDC}} {U {U MPUP}}}
+        {{-AAAAAAAAA- {A MPD}} {C {C MPDC}} {U {U MPUP}}}
     }}
     {NM ptap vss right:PD:3.5 top:PD {
-        {{- {- MB0} vss} {B {B MB1}} {A {A MB0}} {B {B MB1}} {- {- MB0} vss}}
+        {{- {- MB0} vss} {B {B MB1}} {A {A MB0}} {B {B MB1}} {B {B MB1}} {- {- MB0} vss}}
         {{C {C MB2}} {A {A MSWN}} {B {B MPDN}} {S {S MSP}}}
     }}
     {PC nwell vdd 0 below:NM:2.5 {
@@ -112,27 +113,28 @@ set capplan {
 }
 
 # Trunks (m3, vertical): {NET X GROUPS ?WIDTH?}. X: um, or G.l / G.r (a ring's side, or a
-# capacitor's bottom plate's side) with an offset (P.l+3.5). The rails of NET in GROUPS are drawn out
+# capacitor's bottom plate's side) with an offset (P.l+3.5), so that the trunks follow the groups. The rails of NET in GROUPS are drawn out
 # to the trunk where they fall short of it. A capacitor in GROUPS: see the header.
 # The first trunk of a port carries its label.
 set trunks {
     {vdd     PD.l+0.35  {PD PC CDP}  0.6}
     {vss     NM.r       {NM NC CDN}  0.6}
     {vss     NC.r       {NC CDN}     0.6}
-    {bp_en   23.8       {PD NM}}
-    {vbp     24.6       {PD NM}}
-    {vcp     25.9       {PD NM PC}}
+    {bp_en   PD.r+0.03  {PD NM}}
+    {vbp     PD.r+0.83  {PD NM}}
+    {vcp     PD.r+2.13  {PD NM PC}}
     {vcp     20.0       {PC CDP}}
+    {pdx     PD.l+20.6  PD}
     {vcn     30.0       {PC NC CDN}}
-    {iref    28.2       NM}
-    {bn_en   28.9       NM}
-    {bn_en_b 29.6       NM}
-    {vbn     30.3       NM}
-    {pb      36.5       NM}
+    {iref    NM.l+0.93  NM}
+    {bn_en   NM.l+1.63  NM}
+    {bn_en_b NM.l+2.33  NM}
+    {vbn     NM.l+3.03  NM}
+    {pb      NM.r-1.24  NM}
 }
-# Pins: {NET X Y}, a labelled m3 piece for a port that no device takes.
+# Pins: {NET X Y}, a labelled m3 piece for a port that no device takes (X as a trunk's).
 set pins {
-    {bp_en_b 31.0 -6.3}
+    {bp_en_b NM.r+1.0 -6.3}
 }
 
 # Rail order in every row: vcp, a static cascode gate on 1 pF, next to the devices and vdd, away from
@@ -484,16 +486,19 @@ foreach c $capplan {
 }
 
 # ---- Trunks ------------------------------------------------------------------------------------
+proc xres {xs what} {
+    if {[regexp {^(\w+)\.([lr])([+-][0-9.]+)?$} $xs - rg side off]} {
+        if {![info exists ::RINGS($rg)]} {die "$what: no group $rg"}
+        set x [lindex $::RINGS($rg) [expr {$side eq "l" ? 0 : 2}]]
+        if {$off ne ""} {set x [expr {$x + $off}]}
+    } elseif {[string is double -strict $xs]} {set x $xs} else {die "$what: X $xs?"}
+    return [g $x]
+}
 set TRK {}
 foreach t $trunks {
     foreach {n xs groups w} $t break
     if {$w eq ""} {set w $TW}
-    if {[regexp {^(\w+)\.([lr])([+-][0-9.]+)?$} $xs - rg side off]} {
-        if {![info exists RINGS($rg)]} {die "trunk $n: no group $rg"}
-        set x [lindex $RINGS($rg) [expr {$side eq "l" ? 0 : 2}]]
-        if {$off ne ""} {set x [expr {$x + $off}]}
-    } elseif {[string is double -strict $xs]} {set x $xs} else {die "trunk $n: X $xs?"}
-    set x [g $x]
+    set x [xres $xs "trunk $n"]
     set ys {}
     set ylo {}
     foreach cn $groups {
@@ -534,7 +539,8 @@ foreach t $trunks {
     lappend TRK [list $n [expr {$x - $w/2}] [expr {$x + $w/2}] $y0 $y1]
 }
 foreach pn $pins {
-    foreach {n x y} $pn break
+    foreach {n xs y} $pn break
+    set x [xres $xs "pin $n"]
     lappend TRK [list $n [expr {$x - 0.2}] [expr {$x + 0.2}] [expr {$y - 0.6}] [expr {$y + 0.6}]]
 }
 foreach {cn cv} [array get CAPS] {
@@ -551,7 +557,7 @@ for {set i 0} {$i < [llength $TRK]} {incr i} {
     foreach {n x0 x1 y0 y1} [lindex $TRK $i] break
     for {set j [expr {$i + 1}]} {$j < [llength $TRK]} {incr j} {
         foreach {on ox0 ox1 oy0 oy1} [lindex $TRK $j] break
-        if {$on ne $n && $x0 < $ox1 + 0.3 && $x1 > $ox0 - 0.3 && $y0 < $oy1 + 0.3 && $y1 > $oy0 - 0.3} {
+        if {$on ne $n && $x0 < $ox1 + 0.299 && $x1 > $ox0 - 0.299 && $y0 < $oy1 + 0.299 && $y1 > $oy0 - 0.299} {
             die "trunk $n at [expr {($x0 + $x1) / 2}] collides with trunk $on"
         }
     }
