@@ -133,6 +133,30 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   w, not w/nf, so a device drawn as separate fingers differs from its nf = N schematic instance: the
   op-amp's supply current is -6 % at ss and +4.5 % at ff extracted (ota_gain bench).
 
+### Layout of ddsb_bias (layout/ddsb_bias.tcl)
+- vcp, a static cascode gate held by 1 pF, had its PD gate rail beside the switched vbp and bp_en
+  rails over 23 um: 4 and 3 fF. Fix: rail order vcp (next to the devices), vdd, the rest, bp_en; the
+  vcp trunk 1.3 um from vbp's: 1.9 and 0.3 fF.
+- Redraw for the resized bias (MSWN 1/0.15, MB1 3/1 nf=3, MSP 1.5/0.15, MPD 7.56/2 nf=9): the
+  trunks stood at fixed x and fell inside the widened PD group. Fix: trunks and the bp_en_b pin are
+  placed from the groups' sides (PD.r+0.83, NM.l+0.93, ...).
+- The script refused two trunks 0.3 um apart (bn_en, bn_en_b), the m3 spacing itself, by float
+  rounding. Fix: the check allows 0.299 um.
+- LVS: pfet_01v8_lvt 2 in the layout against 1, 17 nets against 16. With nine MPD fingers the
+  island's right end strip is pdx, so the right dummy (gate on its strips' net) had its gate rail on
+  pdx with nothing joining it to pdx's strip rail: a floating gate, so not a dropped dummy. Fix: a pdx
+  trunk in PD joins the two rails. pdx's gate rail lies between vbp and bp_en (bp_en to pdx 3.2 fF);
+  with it next to vdd instead restore_ns moved by under 1 ns, so the order was kept.
+- MB1:MB0 is 3:1, which has no common centroid in one row: MB1's three 1/1 islands about MB0 (BABB),
+  dummies on vss at both ends; MB1's centroid lies 2/3 of an island pitch from MB0's.
+- Result (signoff run signoff/ddsb_bias.toml, extracted layout, c parasitics): SIGNOFF PASS; DRC 0
+  errors (the kit's KLayout deck and Magic's full rules), LVS match, 2586 um2, 293.7 fF of wiring;
+  bias_restore restore_ns 235 / 222 / 268 ns at tt / ss / ff (vbp the slower rail; vbn 117 / 140 /
+  102 ns), against the limit of 1000 ns and the aim of 400 ns.
+- Channel with ota_cfc and ddsb_bias both extracted (signoff sim signoff/ullint.toml settle --corner
+  ss, the rest schematic): settle_ns 840, restore_ns 313, kick_mv 11.4; with only ota_cfc extracted
+  840 and about 300.
+
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
   "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
