@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 540 550 0 1 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 500 520 0 0 {name=l31 lab=vcp}
 C {devices/lab_pin.sym} 540 520 0 1 {name=l32 lab=vdd}
 T {MPDC cascode of MPD (low-voltage diode): puts MPD at
-about the top sources' VSD, so the 19:6 ratio holds
+about the top sources' VSD, so the 28:9 finger ratio holds
 at every corner (lvt at L = 2 has a low ro).} 650 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MB2
 W=0.42
