@@ -229,6 +229,34 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
   node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
 
+## Crossings
+
+`make crossings` (benches/crossings.sh; signoff sim, one thread a run, fixed seeds), 2026-12-25, after
+both ota_cfc and ddsb_bias were drawn: their **extracted** netlists, the other cells (trim_dac,
+tgate, sa_comp, kit cells) as schematics. Each block's shortest bench once at each crossing that the
+specification's ranges allow: the supply and temperature crossings move a corner of
+signoff/ullint.toml with `--at`; the passives crossings are corners of signoff/design.toml (ss devices
+with low resistance and capacitance at ss's 1.62 V, -40 C; ff devices with high at ff's 1.98 V, 105 C),
+which CI never runs. The droop bench sets 105 C itself (and droop_ff_1v62 also 1.62 V), so its
+figures are at 105 C in every line. comparator_offset is the sigma of 30 samples; offset_dc's figures
+are the worst of 20 samples. All rows met at every crossing.
+
+| crossing | ota_gain dB | phase_margin deg | settling ns | restore ns | droop mV | droop_ff_1v62 mV | comparator sigma mV | decision ns | tgate Ron kohm | DAC DNL LSB | reach mV | step mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 76.2 | 86.4 | 770.8 | 293.1 | 0.093 | 0.093 | 0.73 | 2.0 | 1.87 | 0.34 | 12.75 | 0.551 |
+| ff, 1.62 V, 105 C | 64.3 | 84.9 | 745.8 | 316.7 | 0.319 | 0.319 | 0.98 | 3.0 | 3.07 | 0.31 | 15.25 | 0.621 |
+| ss, 1.62 V, 105 C | 66.8 | 90.4 | 847.1 | 332.7 | 0.050 | 0.050 | 0.92 | 3.8 | 7.07 | 0.28 | 15.86 | 0.632 |
+| ff, 1.62 V, -40 C | 71.3 | 86.1 | 760.5 | 284.7 | 0.027 | 0.027 | 0.81 | 3.4 | 3.20 | 0.40 | 10.89 | 0.479 |
+| ss_rclo (ss, low R and C) | 72.1 | 87.8 | 756.6 | 311.1 | 0.064 | 0.064 | 0.79 | 3.8 | 16.24 | 0.35 | 11.85 | 0.516 |
+| ff_rchi (ff, high R and C) | 70.3 | 85.3 | 833.0 | 306.7 | 0.100 | 0.251 | 0.92 | 2.0 | 1.47 | 0.30 | 16.19 | 0.656 |
+
+Limits: ota_gain >= 60 dB, phase_margin >= 60 deg, settling <= 1000 ns, droop <= 1 mV, comparator
+sigma <= 2 mV, decision <= 100 ns, and the project's rows tgate_ron <= 20 kohm, offset_dc_dnl <= 0.5
+LSB, offset_dc_reach >= 0, offset_dc_step <= 0.7 mV. The settling aim of 800 ns is missed at ss,
+105 C (847 ns) and at ff_rchi (833 ns), as at the ss corner itself (840 ns).
+An earlier pass on the schematic found the one crossing miss (droop at ff, 1.62 V, 105 C; below),
+kept as the row droop_ff_1v62.
+
 ## Simulation cost (DR-9)
 
 Measured with `signoff sim` on this machine (one ngspice thread a run):
