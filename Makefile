@@ -3,6 +3,7 @@
 #   make demo    the channel at typical: calibrates, integrates a DC input, prints results, writes a PNG
 #   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
 #   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
+#   make power-ff   the power bench once at the fast corner (outside CI; the power rows are set at tt)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -11,7 +12,7 @@ JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: build netlists rtl check demo pytest signoff clean crossings
+.PHONY: build netlists rtl check demo pytest signoff clean crossings power-ff
 build: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -41,6 +42,10 @@ demo: build
 
 crossings: build
 	bash benches/crossings.sh $(JOBS)
+
+# bench power (meas/power.py) needs build/ctrl (make rtl) and the cells' netlists; two ngspice at once
+power-ff: build
+	signoff sim signoff/ullint.toml power --corner ff -j 1 --out build/power-ff
 
 # Layout of the drawn block (layout/ota_cfc.tcl, Magic and the kit's device procedures) and its plot.
 PYTHON_EXE ?= python3
