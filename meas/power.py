@@ -23,8 +23,8 @@ The step control of logic.sp. At ngspice's default control (reltol 1e-3, chgtol 
 the largest step the print step) the kit flip-flops take wrong states: steps of 0.5 to 1.2 ns
 within the clock's 2 ns edge carry the clock root and the flip-flops' own clock inverters
 through their whole transition in one step, and the solution lands in the other state of a
-latch (docs/notes.md, ullint_ctrl). chgtol 1e-15 with trtol 1 fixes it at about five times the
-cost. Here the default control is kept and a source that drives nothing but a resistor puts
+latch (docs/notes.md, power bench). chgtol 1e-15 with trtol 1 fixes it at 2.3 times this run's
+cost (17.7 against 7.6 minutes at tt). Here the default control is kept and a source that drives nothing but a resistor puts
 breakpoints every 0.5 ns from 0.5 ns before to 0.5 ns after each clock edge (ramp ends
 included): ngspice starts its step afresh at each breakpoint (a tenth of the interval, then
 doubling), so no step inside an edge exceeds about 0.25 ns, and the quiet rest of the clock

@@ -167,11 +167,57 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   flip-flops of the gate netlist skipped counts and flipped on the wrong edge (a 5-cell counter gave
   26 wrong states in 100 cycles). Fix for the gate-level check (make rtl-gates-check): chgtol 1e-15,
   trtol 1 (0 of 2880 outputs wrong, 1.027 uW at tt); it costs about 5.5 minutes a sample. The power
-  bench keeps the default control for its cost and checks the sequence it averages over (rows
-  power_sequence_period and power_sequence_bias); its logic figure agrees with the checked run
-  within 2%.
+  bench's logic run uses a cheaper fix (below, power bench).
 - A 2 ns edge at the flip-flops' clock pins is past the kit's limit. Fix: one kit clkbuf_2 at the
   clock root (rtl/ullint_clkbuf.sv).
+
+### Power bench (meas/power.py)
+- The power row was not valid: at ngspice's default step control the kit-cell controller left its
+  sequence (p2 never closed in the averaged window). Traced on the controller alone (kit cells, an
+  inv_1 on each loaded output, tt, rst_n released at 0.6 us, 22.5 us): the tick counter missed the
+  count at the edge from tick 11 to 12 of cycle 0 (three bits change). The first step after the clock
+  source's ramp breakpoint was 0.58 ns, the next 1.15 ns; in the first, with the clock root clk_r still
+  at 0 V, tick_0's dfstp_1 (and tick_1's) went to its other state: slave node a_1032_413 1.80 -> 0.10 V,
+  master node a_476_47 1.79 -> 0.04 V; the second step carried clk_r from 0 to 1.67 V and the flip-flops'
+  own clock inverters through their whole transition, and loaded that state. Cause: the default
+  truncation control never shortens these steps, since the cells' internal nodes hold a few fC, below
+  chgtol (10 fC), and trtol 7 relaxes the bound further; only breakpoints set the step. In between, the
+  trapezoidal rule rings on the stiff internal nodes (the supply current alternates +-11 uA from step
+  to step in the quiet part of each period).
+- Tried on that run (decks of the logic run made by hand, ngspice -b, one thread; wrong levels or
+  counts against the timing table to the end of cycle 0 / analysis time): default 34 / 104 s; method gear 113 / 175 s; xmu 0.2 38 / 91 s; trtol 1 34 / 217 s; chgtol
+  1e-15 95 / 315 s; chgtol 1e-15 with trtol 3 34 / 292 s; reltol 1e-4 34 / 272 s; chgtol 1e-15 with trtol
+  1 (the gate check's control) 0 / 504 s, with gear 0 / 535 s; a largest step of 5 ns 0 / 176 s; one
+  extra breakpoint 0.1 ns into each rising ramp (a short first step, long steps through the
+  transition) 153 / 105 s; breakpoints every 0.6 ns from 0.8 ns before to 0.6 ns after each rising ramp
+  0 / 103 s; every 50 ps over both edges 0 / 587 s (after each breakpoint ngspice starts again at a
+  tenth of the interval, so a dense grid costs about four points an interval).
+- Fix: the logic run keeps the default tolerances and a source that drives only a resistor puts
+  breakpoints every 0.5 ns from 0.5 ns before to 0.5 ns after each clock ramp, rising and falling. The
+  longest step inside an edge is then 0.256 ns (the tt run below); 0 wrong levels of the 18 outputs in
+  the middle of every tick from before the reset release to the end of the first normal sample
+  (cycles 0, 1 and 2), at tt and at ff.
+- The bench is one command (meas/power.py), two ngspice processes at once, one thread each: the analog
+  level with the controller in d_cosim over 14 samples (I_analog averaged over cycles 4 to 13, ten
+  samples), and the controller's kit-cell netlist alone over 62 us (I_logic averaged over cycle 2).
+  Run time (meas/power.py's timing.txt; logic and analog run at once): at tt (signoff sim --corner
+  tt, the machine otherwise idle) analog 0.87 min, logic 7.56 min, so 7.6 min wall and 8.4 min CPU for
+  the bench; in `signoff run --only spec --items 'power*'` at tt, with three other ngspice runs on the
+  machine, logic 9.0 min; at ff (make power-ff) analog 0.89 min, logic 6.73 min.
+- Figures (signoff sim signoff/ullint.toml power, 2026-12-25; ota_cfc from its extracted layout,
+  ddsb_bias, trim_dac, tgate, sa_comp and the kit inverters from their schematics, the controller as
+  the kit's cell netlists without wiring): at tt power_uw 7.52 uW (analog 6.45, logic 1.07), p2_us 1.50,
+  bias_us 2.50, rst_us 0, p1_us 16.0; the same in `signoff run signoff/ullint.toml --only spec --items
+  'power*'` (rows power, power_sequence_p2, power_sequence_bias met at tt). At ff (make power-ff,
+  signoff sim --corner ff, same netlists): power_uw 9.42 uW (analog 7.63, logic 1.79), p2_us 1.50,
+  bias_us 2.50, 0 wrong levels; the power rows are set at tt only, so this figure gates nothing.
+- The logic current at the default tolerances is a little high: the same logic deck with chgtol
+  1e-15, trtol 1 and no breakpoints (17.7 min on one core at tt, 0 wrong levels) gives 1.020 uW over
+  the same sample against the bench's 1.072 uW (+5%, +0.05 uW on power_uw). Over cycle 0 of the 22.5 us
+  runs the breakpoint variants read 0.98 to 1.05 uW against 0.998 uW (tight control, trapezoidal) and
+  0.991 uW (tight control, gear): the trapezoidal rule's ringing in the supply current moves the
+  average by a few percent. Gear with the same breakpoints read 1.017 uW (+2%) at 9% more time; not
+  taken, as the error is small beside the margin and on the high side.
 
 ### integrator and channel
 - Settling missed at ss (1082 ns against 1000): the transfer switches' Ron (16 kohm each at ss,
@@ -215,9 +261,9 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   transistors in the power bench.
 - calibrate (205 periods, stops at done): 10 m 54 s at tt. The row cal_cycles takes two samples at each
   of three corners: six such runs.
-- One period with the controller as kit cells (power bench): about 2 minutes. A 14-period power run
-  did not finish within signoff's 30-minute limit; the bench now averages two whole samples (9 m 16 s
-  at tt).
+- Power bench (meas/power.py, two ngspice at once): 7.6 min wall, 8.4 min CPU at tt; the controller
+  as kit cells with breakpoints at the clock edges costs about 2.4 minutes a sample (20 us), the
+  analog level with the d_cosim controller about 4 s a sample.
 - The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25): 10 m 46 s
   wall, 68 m 36 s of CPU at the first run; 9 m 45 s wall, 70 m 12 s of CPU at the last: build and pytest (53 tests) under a minute, `signoff run -j 8` the rest, six
   calibrate runs of about 11 minutes each the longest part. On a 2-core machine about 35-40 minutes
