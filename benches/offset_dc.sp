@@ -24,8 +24,9 @@
 *   reach_mv       distance from zero offset to the nearer end of the range (codes 0, 63); negative
 *                  when no code can cancel the offset
 * Cost: 64 operating points, each by gmin stepping (direct Newton does not converge from the
-* initial state, nor from the last code's solution in a dc sweep); a sample takes 14.4 / 14.6 /
-* 10.8 s of one core at tt / ss / ff (signoff sim, 20 samples, two at a time).
+* initial state, nor from the last code's solution in a dc sweep); a sample took 14.4 / 14.6 /
+* 10.8 s of one core at tt / ss / ff (signoff sim, 20 samples, two at a time) before the op-amp and
+* its bias were drawn; with both extracted, 21 s at tt alone, 18 s with noopiter.
 * A failed operating point voids the run: before each op every earlier plot is destroyed, so a failed
 * op leaves no vout to read, and the deck quits with exit code 1; so does an op whose vout - vcm lies
 * outside +-100 mV (no loop at rest is there: the trim range is +-20 mV at ff). ngspice's transient
@@ -70,6 +71,9 @@ xcl1  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .csparam vsup={vdd}
+* go straight to gmin stepping: direct Newton never converges here (above), and its failed
+* iterations cost a fifth of the run; the 64 offsets at tt are the same to the last printed digit
+.option noopiter
 
 .control
 save v(vout) v(vcm)
