@@ -157,6 +157,12 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   ss, the rest schematic): settle_ns 840, restore_ns 313, kick_mv 11.4; with only ota_cfc extracted
   840 and about 300.
 
+- The two block scripts held the same 200 lines of drawing code. Fix: it lives in layout/draw.tcl,
+  which each block script sources after its tables. Checked: the 27 .mag cells that `make layout`
+  writes are the same line for line before and after, timestamps aside; `signoff run` on
+  signoff/ota_cfc.toml and signoff/ddsb_bias.toml gave SIGNOFF PASS, and the planted layout fault,
+  now a patch of draw.tcl, was caught by lvs (2026-12-25).
+
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
   "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
