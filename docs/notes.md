@@ -94,6 +94,54 @@ Traced in design runs of the settle deck (tt, schematic) with the op-amp's devic
   weak inversion): the line still falls 63-82 mV (dac_drop_mv) in every off-phase, while the units
   are off, and is about 10 mV low when p2 closes. No topology that cuts the units' current with
   the bias off and keeps their channel charge was found in the time given; listed in signoff/pending.
+  Baseline for the attempts below (signoff sim signoff/ullint.toml settle --corner tt, 2026-12-25,
+  ota_cfc and ddsb_bias extracted, trim_dac schematic, run build/dac/base): dac_drop_mv 73.4, dac_line_ns 1265,
+  settle_ns 742.9, restore_ns 301.7.
+- Held trim line, attempt 2 (not kept): the units' current cut at their sources instead of their
+  drains. Each bit's units had their drains on the steering node sk (the series switch gone from the
+  drain side) and their sources on uk, with a source switch MSk (0.42/0.15, one per unit: mult = 2^k,
+  so every unit sees the same drop) to vss; the diode MDD had the same switch (mult = 30) on its
+  sources. Same bench and corner (run build/dac/srcsw): dac_drop_mv 0, but only because the line
+  rose: it stood at 1.086 V at the end of the off-phase against 0.652 V when on (+434 mV);
+  dac_line_ns 1245, settle_ns 743.0, restore_ns 301.0. Cause: with the source switch open, a unit's
+  source rises and its gate, floating on gline, follows through the channel's gate-source capacitance
+  (the units sit in moderate inversion at 39 nA, VGS 0.65 V, so that capacitance is most of the gate's):
+  the units bootstrap, stay on and carry the sources, the line and the folding nodes' charge along
+  until the sources reach the folding nodes (fold_a fell from 1.56 to 0.67 V just after bias-off, design
+  run). At bias-on the sources return to vss and the line comes back to within 2 mV at once, so
+  the on-phase was as before: the line's recovery in the transfer is set at bias-on (below), not by
+  the off-phase state. A floating gate cannot hold its unit off from the source side.
+- Held trim line, attempt 3 (not kept): a faster diode loop. What the waveforms showed (design runs of
+  the settle deck, tt, gline and dd saved): at bias-on the line comes back to within 21 mV of its level
+  within 3 ns, then falls another 20 mV in the first 100 ns (the fold nodes dip to 0.19 V and the units'
+  drains with them, and the diode sinks from gline while vbp and MF come back), and the diode loop
+  takes it up with a time constant of about 0.26 us (the line's gate load over the diode's gm), which
+  sets dac_line_ns. Two design runs backed this: an ideal source closing MSG 300 ns after bias-on gave
+  dac_line_ns 1013 (the units' part of the dip stays, and the loop still sets the tail); 30 dummy units
+  on gline with source and drain on a local inverter of bn_en (vss while on, vdd while off), whose
+  channel charge offsets the units', left the line 4.6 mV above its level in the off-phase (28 would
+  null it) but did not change the dip at bias-on, and their gate load slowed the loop (dac_line_ns
+  1645). Change: the feed MF from three to six 0.84/2 lvt fingers (W 5.04, nf 6: 2.34 uA at tt) and
+  the diode MDD from 30 to 60 units: Iu stays 39 nA (nominal step 0.503 mV with either, offset_dc
+  with --samples 0, runs build/dac/odc_base_nom and build/dac/odc_d60), the loop's gm doubles for
+  1.3 times the line's gate load (123 unit gates against 93). Figures (signoff sim settle, trim_dac
+  schematic, ota_cfc and ddsb_bias extracted): at tt (run build/dac/d60) dac_line_ns 1265 -> 934,
+  dac_drop_mv 73.4 (unchanged: the units still leave saturation at bias-off), settle_ns 742.9 ->
+  773.8, restore_ns 301.7 -> 306.5 (the feed's three more fingers on vbp; the settle cost was not
+  traced further); at ss (run build/dac/d60_ss) settle_ns 837.5, restore_ns 313.6, dac_line_ns 1029,
+  dac_drop_mv 65.4. offset_dc at tt (20 samples, run build/dac/odc_d60): mean step 0.515 mV (worst
+  0.565, at most 0.7; 0.491 with the 30-unit diode, other mismatch draws), worst DNL 0.33 LSB (at most 0.5), the offset at least 13.7 mV inside the
+  range, nominal DNL 0.043 LSB; ss and ff not rerun. Cost: 1.17 uA more while the bias is on, about
+  0.26 uW on average (2.5 us in 20 us; estimated, the power bench not rerun). benches/ota_gain.sp's
+  DAC fixture follows (six feed fingers, 60 diode units): at DC the feed's current on the op-amp's
+  supply doubles, i_ota_ua 22.60 -> 23.76 uA, the units' current is unchanged (i_dac_a_ua 1.252) and
+  gain_min_db stays 74.48 dB (signoff sim signoff/ota_cfc.toml ota_gain, tt, ota_cfc extracted, runs
+  build/dac/gain_base and build/dac/gain_d60). Still not met: the line falls 73 mV in every
+  off-phase and is about 0.9 us from within 0.5 mV of its end value after bias-on; the dip at bias-on
+  (fold nodes and the diode while vbp returns) is what remains to remove. Not kept: it leaves the
+  aim unmet, costs 0.26 uW and 31 ns of settling at tt that were not traced, and was not run at ff
+  nor through calibrate; trim_dac stays with three feed fingers and a 30-unit diode. The held line
+  stays in signoff/pending with its best figures.
 
 ### Settling margin (RV-2)
 The 800 ns aim at every corner was tried on the schematic (settle deck, signoff sim):

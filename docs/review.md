@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (DR-n) and of its second review (SR-n), with the test or run
 that answers it and its state. "Answered" means the named bench or test exists and was run as stated
-in docs/notes.md; "open" says where the answer will come from.
+in docs/notes.md or in the CI run that README's results table names; "open" says where the answer will come from.
 
 ## First review (DR-1..DR-9)
 
@@ -10,12 +10,12 @@ in docs/notes.md; "open" says where the answer will come from.
 |---|---|---|---|
 | DR-1 | the PMOS pair and mid-rail switches do not conduct at vcm 0.8 V at ss, 1.62 V, -40 C | ota_cfc: P pair and tail pfet_01v8_lvt, well on the common source; tgate: lvt halves. Bench `gain` prints i_pair_n_ua and i_pair_p_ua at every corner; bench `tgate_ron` prints the switch's Ron at 0.5, 0.8 and 1.1 V (the project's row tgate_ron, at most 20 kohm at ss) | answered on the schematic: P pair 1.81-1.92 uA and N pair 9.7-10.4 uA at tt, ss, ff; Ron 16.2 kohm at 0.8 V at ss |
 | DR-2 | the comparator compared a driven node with a floating capacitor | S5/vhold and S6/vsamp identical (spice/ullint_analog.spice); bench `comp_offset` measures the whole decision path (S5, S6, both capacitors, sa_comp) | answered on the schematic: sigma 0.81 / 0.79 / 0.89 mV at tt / ss / ff (30 samples each) |
-| DR-3 | the power row did not count the logic | bench `power` runs the controller's synthesised netlist as the kit's cells on vdd with its own ammeter, printing power_uw and power_logic_uw | open: the bench exists and counts the logic on vdd, but its kit-cell controller leaves its sequence at ngspice's default step control (row power_sequence_p2 in signoff/pending); the controller alone draws 1.03 uW at tt in a checked gate-level run (make rtl-gates-check) |
-| DR-4 | the offset budget left out the DAC's DNL; the trim range shrinks when cold | cal_model (per-seed DNL, offset before and after trim at every corner) | open: the model and cal_model are not built (signoff/pending) |
-| DR-5 | the DAC's matching area on a switched rail breaks the bias restore | trim_dac takes its gate bias from a diode of its own, samples and holds it, with series switches on bn_en; bench `settle` prints restore_ns (vbn, vbp), dac_line_ns and settle_ns at every corner | answered on the schematic: settle 855 / 909 / 861 ns at tt / ss / ff. The DAC's held line needs about four on-phases after power-up (docs/notes.md) |
+| DR-3 | the power row did not count the logic | bench `power` (meas/power.py): the analog level with the controller in d_cosim, and the controller's synthesised netlist as the kit's cells alone on its own supply, driving the loads it drives in the channel; prints power_uw, power_analog_uw, power_logic_uw | answered: 7.55 uW at tt, of which the logic 1.07 uW, from a run that keeps the timing table (RV-1 below) |
+| DR-4 | the offset budget left out the DAC's DNL; the trim range shrinks when cold | cal_model (per-seed DNL, offset before and after trim at every corner) | partly answered: deck `offset_dc` gives the DAC's step, range and DNL per seed at every corner (20 samples; worst DNL 0.35 LSB, least reach 11.8 mV); the offset after trim waits for the model and cal_model (signoff/pending) |
+| DR-5 | the DAC's matching area on a switched rail breaks the bias restore | trim_dac takes its gate bias from a diode of its own, samples and holds it, with series switches on bn_en; bench `settle` prints restore_ns (vbn, vbp), dac_line_ns and settle_ns at every corner | answered on the extracted core: restore about 300 ns (settle) and 222-268 ns (bias_restore, ddsb_bias alone); settle 743 / 840 / 745 ns at tt / ss / ff. The held line: RV-3 below |
 | DR-6 | reset left the integrator undefined | ullint_ctrl: while rst_n is low, rst_int, p2_cm and p1 closed and the bias off; one biased reset cycle after release. tests/test_ctrl.py (reset test: every output known; reset state); `function` and `calibrate` start from a supply ramp | answered: tests pass; function and calibrate met at tt, ss, ff. The row logic_reset waits for the logic command bench (signoff/pending) |
 | DR-7 | the model missed per-cycle injection, leakage and the code's half LSB | model_match printing g, d0, d1 | open: the model is not built (signoff/pending) |
-| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered on the schematic: droop 0.08 / 0.08 / 0.14 mV at tt / ss / ff, all at 105 C; calibrate residual at ff 0.41-0.84 mV (two samples) |
+| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered with the core extracted: droop 0.079 / 0.050 / 0.127 mV at tt / ss / ff, all at 105 C; 0.32 mV at ff, 1.62 V (row droop_ff_1v62); calibrate residual at ff 0.18-0.61 mV (two samples) |
 | DR-9 | CI time had no budget | cost of one whole-channel period and the CI run's time, recorded in docs/notes.md | answered: docs/notes.md, 'Simulation cost' |
 
 ## Second review (SR-1..SR-3)
@@ -33,11 +33,11 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 
 | item | finding, in short | answered by | state |
 |---|---|---|---|
-| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | POWER_STATE |
-| RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | SETTLE_STATE |
-| RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes (signoff/pending, held_dac_line) |
+| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.55 uW at tt (analog 6.48, logic 1.07) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of the final commit, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI) |
+| RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | answered for the row, the aim missed at ss: settle_ns 743 / 840 / 745 ns at tt / ss / ff with the core extracted (CI run), restore about 300 ns (bias_restore on ddsb_bias alone: 235 / 222 / 268 ns, extracted); at the crossings 746..847 ns (docs/notes.md). The 800 ns aim is missed at ss (840 ns), at ss with 105 C (847 ns) and at ff_rchi (833 ns) after three recorded attempts (signoff/pending, settle_aim_800ns). The off-phase drift and the turn-on dip: docs/notes.md (off-phase, RV-2) |
+| RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes; two more attempts (units cut at their sources; a faster diode loop) are recorded in docs/notes.md and not kept (signoff/pending, held_dac_line) |
 | WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
-| WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | POWER_COST |
+| WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | answered: the kit-cell part keeps its sequence at the default step control with breakpoints every 0.5 ns across each clock edge; it takes about 9 minutes of one core at tt, beside the analog part (about 1 minute) |
 | WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered on the schematic, 20 samples a corner: mean step 0.491 / 0.405 / 0.611 mV at tt / ss / ff, worst DNL 0.38 / 0.41 / 0.35 LSB, least reach 12.8 / 10.1 / 16.4 mV |
 | WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in signoff/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
 | WR-4 | the same seed is another die in another deck | cal_model, with the model | open: the model and cal_model are not built (signoff/pending) |
