@@ -370,10 +370,18 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
 - Power bench (meas/power.py, two ngspice at once): 7.6 min wall, 8.4 min CPU at tt; the controller
   as kit cells with breakpoints at the clock edges costs about 2.4 minutes a sample (20 us), the
   analog level with the d_cosim controller about 4 s a sample.
-- The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25): 10 m 46 s
-  wall, 68 m 36 s of CPU at the first run; 9 m 45 s wall, 70 m 12 s of CPU at the last: build and pytest (53 tests) under a minute, `signoff run -j 8` the rest, six
-  calibrate runs of about 11 minutes each the longest part. On a 2-core machine about 35-40 minutes
-  are to be expected (CPU time over 2), inside the 120-minute limit, past the 30-minute aim.
+- The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), earlier runs of
+  2026-12-25: 10 m 46 s and 9 m 45 s wall, 68-70 min of CPU, before the core was drawn. With ota_cfc and
+  ddsb_bias drawn and extracted, the power bench as its command and offset_dc (20 samples a corner):
+  20 m 44 s wall and 158 min of CPU (commit bfe252a), past the 150-minute aim; the planted trim DAC
+  fault reran offset_dc's 60 samples (about 20 min of CPU) and offset_dc's failed Newton attempts
+  cost a fifth of each run. Fix: offset_dc goes straight to gmin stepping (the same offsets), and the
+  fault is judged on the nominal DNL row (three runs). Last run (commit 01be10e, /usr/bin/time -v
+  around .ci/run): 17 m 35 s wall, 7760 s user + 82 s system = 131 min of CPU; build and pytest (113
+  tests) under a minute, ota_cfc.toml and ddsb_bias.toml under a minute each, ullint's spec check
+  976 s, its faults check 28 s. The six calibrate runs (about 13 minutes each with the core extracted
+  and eight runs at once) and the power bench's kit-cell run (8.1 minutes) are the longest parts. On
+  a 2-core machine about 65-70 minutes are to be expected (CPU time over 2), past the 30-minute aim.
 
 ## Rows and budgets not met
 

@@ -38,6 +38,6 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 | RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes; two more attempts (units cut at their sources; a faster diode loop) are recorded in docs/notes.md and not kept (signoff/pending, held_dac_line) |
 | WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
 | WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | answered: the kit-cell part keeps its sequence at the default step control with breakpoints every 0.5 ns across each clock edge; it takes about 9 minutes of one core at tt, beside the analog part (about 1 minute) |
-| WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered on the schematic, 20 samples a corner: mean step 0.491 / 0.405 / 0.611 mV at tt / ss / ff, worst DNL 0.38 / 0.41 / 0.35 LSB, least reach 12.8 / 10.1 / 16.4 mV |
+| WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered with the core extracted (CI run, 20 samples a corner): mean step 0.517 / 0.466 / 0.604 mV at tt / ss / ff, worst DNL 0.33 / 0.35 / 0.30 LSB, least reach 13.5 / 11.8 / 16.2 mV; nominal DNL at most 0.046 LSB |
 | WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in signoff/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
 | WR-4 | the same seed is another die in another deck | cal_model, with the model | open: the model and cal_model are not built (signoff/pending) |
