@@ -42,7 +42,7 @@ yet), so ullint is not signed off.
 
 | row | limit | figure (tt / ss / ff) | view and run |
 |---|---|---|---|
-| power (average, bench reference excluded) | <= 22 uW | 7.55 uW at tt (analog 6.48, logic 1.07); 9.42 uW at ff | tt: bench `power` (ten samples with the controller in d_cosim; the controller's kit cells alone, sequence checked: p2 1.50 us, bias 2.50 us a sample, 0 wrong levels), core extracted; ff: `make power-ff` once outside CI, core extracted |
+| power (average, bench reference excluded) | <= 22 uW | 7.55 uW at tt (analog 6.48, logic 1.07); 9.42 uW at ff | tt: bench `power` (ten samples with the controller in d_cosim; the controller's kit cells alone, sequence checked: p2 1.50 us, bias 2.50 us a sample, 0 wrong levels), core extracted; ff: `make power-ff` once outside CI, before ddsb_bias was drawn (ota_cfc extracted, ddsb_bias schematic) |
 | ota_gain (DC gain over vout 0.5..1.1 V) | >= 60 dB | 73.3 / 72.1 / 70.3 dB | bench `gain`, core extracted |
 | ota_gain, op-amp alone | >= 60 dB | 74.5 / 73.7 / 71.3 dB | ota_cfc.toml bench `ota_gain`, ota_cfc extracted, bias from a fixture of kit devices |
 | bias_restore, bias generator alone | <= 1000 ns | 235 / 222 / 268 ns | ddsb_bias.toml bench `bias_restore`, ddsb_bias extracted |

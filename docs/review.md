@@ -33,7 +33,7 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 
 | item | finding, in short | answered by | state |
 |---|---|---|---|
-| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.55 uW at tt (analog 6.48, logic 1.07) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of the final commit, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI) |
+| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.55 uW at tt (analog 6.48, logic 1.07) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of the final commit, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI, ota_cfc extracted and ddsb_bias still schematic) |
 | RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | answered for the row, the aim missed at ss: settle_ns 743 / 840 / 745 ns at tt / ss / ff with the core extracted (CI run), restore about 300 ns (bias_restore on ddsb_bias alone: 235 / 222 / 268 ns, extracted); at the crossings 746..847 ns (docs/notes.md). The 800 ns aim is missed at ss (840 ns), at ss with 105 C (847 ns) and at ff_rchi (833 ns) after three recorded attempts (signoff/pending, settle_aim_800ns). The off-phase drift and the turn-on dip: docs/notes.md (off-phase, RV-2) |
 | RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes; two more attempts (units cut at their sources; a faster diode loop) are recorded in docs/notes.md and not kept (signoff/pending, held_dac_line) |
 | WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
