@@ -49,24 +49,19 @@ power-ff: build
 
 # Layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl, each drawn by the shared
 # layout/draw.tcl with Magic and the kit's device procedures) and their plots. Each block deletes only
-# its own .mag and .gds first; the two run one after the other, never at once.
+# its own .mag and .gds first. Magic exits 0 after a Tcl error, so its log is read too.
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
 layout: build/layout/ota_cfc.gds build/layout/ddsb_bias.gds
-build/layout/ota_cfc.gds: layout/ota_cfc.tcl layout/draw.tcl
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_cfc.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@grep -i 'error\|ota_cfc.tcl:' build/layout.log && exit 1 || true
-	@test -s $@ || { cat build/layout.log; echo "magic wrote no $@"; exit 1; }
-	@grep '^ota_cfc:' build/layout.log
-
-build/layout/ddsb_bias.gds: layout/ddsb_bias.tcl layout/draw.tcl build/layout/ota_cfc.gds
+.PRECIOUS: build/layout/%.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ddsb_bias.tcl < /dev/null > build/layout_ddsb_bias.log 2>&1 || { cat build/layout_ddsb_bias.log; exit 1; }
-	@grep -i 'error\|ddsb_bias.tcl:' build/layout_ddsb_bias.log && exit 1 || true
-	@test -s $@ || { cat build/layout_ddsb_bias.log; echo "magic wrote no $@"; exit 1; }
-	@grep '^ddsb_bias:' build/layout_ddsb_bias.log
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 || { cat build/layout_$*.log; exit 1; }
+	@grep -i 'error\|$*.tcl:' build/layout_$*.log && exit 1 || true
+	@test -s $@ || { cat build/layout_$*.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^$*:' build/layout_$*.log
 
 layout-png: docs/ota_cfc_layout.png docs/ddsb_bias_layout.png
 docs/%_layout.png: build/layout/%.gds layout/plot.py
