@@ -385,10 +385,13 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
 
 ## Rows and budgets not met
 
-- noise (stretch, 120 uV): 125.6 uV at tt, an estimate (meas/noise.py): kT/C of the two sampling
-  phases on 1 pF, 91.0 uV, and the summing node's noise in the transfer loop, 86.5 uV, integrated from
-  10 kHz to 1 GHz, 1/f noise included. No design change has been tried for it yet.
-- Budgets of the architecture that are not rows: the op-amp's Gm is 130 uS (budget 140; the trim
-  DAC's step was set to 0.47 mV at tt to match it) and its rising slew about 1.8 V/us (budget 2.2),
-  limited by the top sources' current less the DAC's 1.1 uA within the 18 uA on-current budget; the
-  op-amp plus DAC draw 17.7 uA. Settling still meets its row with 91 ns of margin at ss.
+- noise (stretch, 120 uV): 125.6 uV at tt on the schematic, an estimate (meas/noise.py): kT/C of the
+  two sampling phases on 1 pF, 91.0 uV, and the summing node's noise in the transfer loop, 86.5 uV,
+  integrated from 10 kHz to 1 GHz, 1/f noise included; 125.9 uV (91.0 and 87.0) in the CI run of
+  01be10e with the core extracted. No design change has been tried for it yet.
+- Budgets of the architecture that are not rows, as measured before the settling attempts resized
+  the op-amp: Gm 130 uS (budget 140) and rising slew about 1.8 V/us (budget 2.2) with 17.7 uA of
+  op-amp plus DAC current. After the resizing (28 source fingers, 14 tail fingers; Settling margin
+  above) the op-amp plus DAC draw 23.2 uA (gain bench, tt, op-amp extracted), past the 18 uA budget;
+  Gm and slew were not measured again. Settling meets its row with 160 ns of margin at ss (840 ns,
+  core extracted).
