@@ -380,7 +380,9 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   around .ci/run): 17 m 35 s wall, 7760 s user + 82 s system = 131 min of CPU; build and pytest (113
   tests) under a minute, ota_cfc.toml and ddsb_bias.toml under a minute each, ullint's spec check
   976 s, its faults check 28 s. The six calibrate runs (about 13 minutes each with the core extracted
-  and eight runs at once) and the power bench's kit-cell run (8.1 minutes) are the longest parts. On
+  and eight runs at once) and the power bench's kit-cell run (8.1 minutes) are the longest parts.
+  After the layout rule became one pattern rule, once more (commit 3cdc27e): 17 m 42 s wall,
+  7814 s user + 83 s system = 132 min of CPU, green, every figure as in the run of 01be10e. On
   a 2-core machine about 65-70 minutes are to be expected (CPU time over 2), past the 30-minute aim.
 
 ## Rows and budgets not met
