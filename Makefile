@@ -1,5 +1,6 @@
 # ullint: duty-cycled switched-capacitor integrator, sky130.
-#   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates, the layouts
+#   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates, the layouts,
+#                the benches' control sources
 #   make demo    the channel at typical: calibrates, integrates a DC input, prints results, writes a PNG
 #   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
 #   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
@@ -12,8 +13,8 @@ JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: build netlists rtl check demo pytest signoff clean crossings power-ff
-build: netlists rtl layout
+.PHONY: build netlists rtl controls check demo pytest signoff clean crossings power-ff
+build: netlists rtl layout controls
 
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -22,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 include rtl/rtl.mk
+
+# the benches' control sources, from the controller's timing table (rtl/ctrl_timing.py) and each
+# deck's own cycles (its '* cycles:' and '* controls:' lines)
+CONTROLLED := settle droop bias_restore
+controls: $(CONTROLLED:%=build/benches/%_controls.spice)
+build/benches/%_controls.spice: benches/%.sp benches/controls.py rtl/ctrl_timing.py
+	python3 benches/controls.py $< $@
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,8 +3,13 @@
 * - supply: a ramp of 0 to vdd in 10 us through 0.5 ohm (power-up); the 1 uA bench reference into
 *   iref from its own supply.
 * - enables as in the integrator (spice/integrator.spice): each from a source with 2 ns edges through
-*   1 kohm into a kit inv_1, then a kit inv_2; bp_en_b and bn_en_b are the inv_1 outputs. Timing as
-*   the controller's: bias on for 2.5 us (ticks 0..4) of every 20 us, the first bias-on at 20 us.
+*   1 kohm into a kit inv_1, then a kit inv_2; bp_b and bn_b are the inv_1 outputs. The enables come
+*   from the controller's timing table (make controls writes build/benches/bias_restore_controls.spice
+*   from the two lines below; tick 500 ns, cycle 20 us, cycle 0 from time 0): cycle 0 with the
+*   controller in reset (bias off) while the supply ramps, then bias on for 2.5 us (ticks 0..4) of
+*   every 20 us, the first bias-on at 20 us.
+* cycles: off, normal x10
+* controls: bp_en bn_en
 * - loads: kit devices of the sizes that hang on each rail in ullint, gate on the rail, drain and
 *   source held by sources at their on-state levels (ota_cfc with ddsb_bias and trim_dac at code 32,
 *   buffer at vout 0.8 V, schematic operating point at tt: fold_a, fold_b vdd - 0.25 V, tp 1.07 V,
@@ -29,14 +34,11 @@ rsup  vsup vdd 0.5
 vref  vref 0 {vdd}
 iref  vref iref 1u
 
-* enables: source, 1 kohm, inv_1 (gives the _b side), inv_2
-vbps  bp_s 0 pulse(0 {vdd} 20u 2n 2n 2.5u 20u)
-rbp   bp_s bp_in 1k
-xbpa  bp_in 0 0 vdd vdd bp_b sky130_fd_sc_hd__inv_1
+* enables: source and 1 kohm (the controls file), inv_1 (gives the _b side), inv_2
+.include ../build/benches/bias_restore_controls.spice
+xbpa  bp_en 0 0 vdd vdd bp_b sky130_fd_sc_hd__inv_1
 xbpb  bp_b 0 0 vdd vdd bp_d sky130_fd_sc_hd__inv_2
-vbns  bn_s 0 pulse(0 {vdd} 20u 2n 2n 2.5u 20u)
-rbn   bn_s bn_in 1k
-xbna  bn_in 0 0 vdd vdd bn_b sky130_fd_sc_hd__inv_1
+xbna  bn_en 0 0 vdd vdd bn_b sky130_fd_sc_hd__inv_1
 xbnb  bn_b 0 0 vdd vdd bn_d sky130_fd_sc_hd__inv_2
 
 xdut  iref bp_d bp_b bn_d bn_b vbn vbp vcn vcp vdd 0 ddsb_bias

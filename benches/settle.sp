@@ -1,6 +1,8 @@
 * settle: the integrator from the bias-off state, output steps of +0.2 V and then -0.2 V.
-* Controls follow the controller's timing (tick 500 ns, cycle 20 us): bias on at tick 0, p2 and
-* p2_cm at tick 1, p2 off at tick 4, p2_cm and bias off at tick 5, p1 and p1_in in ticks 6..38/39.
+* Controls from the controller's timing table (make controls writes build/benches/settle_controls.spice
+* from these two lines; tick 500 ns, cycle 20 us, cycle 0 from time 0):
+* cycles: reset x4, normal x2
+* controls: bp_en bn_en rst_int p2_cm p2 p1 p1_in vout_valid
 * Cycles 0..3 reset Ci (rst_int in ticks 1..4): the trim DAC's held gate line needs a few
 * on-phases after power-up, and the steps are measured in steady operation. Cycle 4 transfers
 * vin = vcm + 0.8 V, sampled in cycle 3 (+0.2 V), while p1 samples vin = vcm - 0.8 V; cycle 5 transfers
@@ -22,28 +24,21 @@
 * +-0.5 mV of its value 5 ns before p2 opens (0.5 mV there is 1.4% of a unit's current);
 * dac_drop_mv: how far the line lies below that value at the end of the off-phase.
 .include integrator_fixture.spice
+.include ../build/benches/settle_controls.spice
 .param vcmv=0.8
 .csparam vth={vdd/2}
 
 vin   vin_s 0 pwl(0 {vcmv+0.8} 90u {vcmv+0.8} 90.01u {vcmv-0.8})
-vrst  rst_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0
-+ 20.5u 0 20.502u {vdd} 22.5u {vdd} 22.502u 0 40.5u 0 40.502u {vdd} 42.5u {vdd} 42.502u 0
-+ 60.5u 0 60.502u {vdd} 62.5u {vdd} 62.502u 0)
-vp2   p2_s 0 pulse(0 {vdd} 80.5u 2n 2n 1.5u 20u)
-vp2c  p2c_s 0 pulse(0 {vdd} 0.5u 2n 2n 2u 20u)
-vp1i  p1i_s 0 pulse(0 {vdd} 3u 2n 2n 16.5u 20u)
 
 * the channel's case: a second integrator on the same controls, with its own input, vcm, reference and a
-* next stage switched by vout_valid (ticks 2..4 of every cycle but the first)
+* next stage switched by vout_valid
 rinc  vin_s vinc 1k
 vcmc  vcmc_s 0 {vcmv}
 rcmc  vcmc_s vcmc 1k
 vrefc vrefc 0 {vdd}
 irefc vrefc irefc 1u
 xch   vinc vcmc voutc irefc p1 p1_in p2 p2_cm rst_int bp_en bn_en t5 t4 t3 t2 t1 t0 vdd 0 integrator
-vvv   vv_s 0 pulse(0 {vdd} 21u 2n 2n 1.5u 20u)
-rvv   vv_s vv 1k
-xnsa  vv 0 0 vdd vdd vv_b sky130_fd_sc_hd__inv_1
+xnsa  vout_valid 0 0 vdd vdd vv_b sky130_fd_sc_hd__inv_1
 xnsb  vv_b 0 0 vdd vdd vv_d sky130_fd_sc_hd__inv_1
 xns   voutc vns vv_d vv_b vdd 0 tgate
 xcn1  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

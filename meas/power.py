@@ -31,7 +31,7 @@ doubling), so no step inside an edge exceeds about 0.25 ns, and the quiet rest o
 period keeps the default control's long steps.
 
 The sequence of logic.sp is checked against the controller's timing table (expected_outputs of
-rtl/gates_check.py) in the middle of every tick from before the reset release to the end of the
+rtl/ctrl_timing.py) in the middle of every tick from before the reset release to the end of the
 averaged sample: levels above 0.9 vdd are 1, below 0.1 vdd 0, anything between is wrong. Printed
 with the powers: p2_us, bias_us, rst_us, p1_us (the time that p2, bp_en, rst_int and p1 are above
 vdd/2 in the averaged sample: 1.5, 2.5, 0 and 16 us by the table) and sequence_errors. The
@@ -50,10 +50,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rtl"))
-from gates_check import OUTPUTS, expected_outputs  # noqa: E402  (the controller's timing table)
+from ctrl_timing import OUTPUTS, TICK, TICKS, expected_outputs  # noqa: E402  (the controller's timing table)
 
-TICK = 500e-9                  # s, one clock period
-TICKS = 40                     # ticks a sample
 SAMPLE = TICKS * TICK          # 20 us, 50 kS/s
 CLK_DELAY = 249e-9             # the clock's first rising ramp starts here
 CLK_EDGE = 2e-9                # rise and fall time of the clock and rst_n

@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-"""Check of the controller's kit-cell netlist in ngspice, and the controller's timing table.
+"""Check of the controller's kit-cell netlist in ngspice against its timing table.
 
 Generates a deck in DIR/gates_check/ that runs ullint_ctrl_gates (DIR/ullint_ctrl_gates.spice) with
 the kit's models (typical, 1.8 V, 27 C): clk and inputs through 1 kohm with 2 ns edges, a kit
 inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output as the switch drivers load
 it, rst_n released, cal_en = 0, a clr request in cycle 2. Every output is compared in the middle
-of every tick with the timing table below; the run prints the mismatches, the run time per 20 us
-sample and the controller's average supply current and power over a normal cycle.
+of every tick with the timing table (expected_outputs of rtl/ctrl_timing.py); the run prints the
+mismatches, the run time per 20 us sample and the controller's average supply current and power
+over a normal cycle.
 A run of the default 4 cycles takes about 25 minutes on one core (about 6 minutes of analysis per
 20 us sample, 1.5 minutes to expand the netlist, 2.3 GB of memory).
-
-expected_outputs() is the timing table of rtl/ullint_ctrl.sv written out per cycle and tick; the
-d_cosim test in tests/test_ctrl.py uses it too.
 
 usage: gates_check.py [--dir build/ctrl] [--pdk-root $PDK_ROOT]
 """
@@ -22,60 +20,8 @@ import subprocess
 import sys
 import time
 
-TICK = 500e-9              # s, one clk period
-TICKS = 40                 # ticks a sample
-CAL_END = 195              # first cycle with done high when cal_en = 1
-OUTPUTS = ["p1", "p1_in", "p2", "p2_cm", "rst_int", "hold", "samp", "bp_en", "bn_en", "strobe",
-           "t5", "t4", "t3", "t2", "t1", "t0", "done", "vout_valid"]
-RESET_OUT = dict.fromkeys(OUTPUTS, 0) | {"p1": 1, "p2_cm": 1, "rst_int": 1, "t5": 1}
-
-
-def cycle_kind(n, cal_en, clr_cycles=()):
-    """Kind of cycle n (cycle 0 starts at the third clock edge after rst_n rises) and whether it
-    runs in calibration mode (p2_cm held on, p1_in off)."""
-    if n == 0:
-        return "start", True
-    if n == 1:
-        return "reset", bool(cal_en)
-    if cal_en and n <= 193:
-        j = (n - 2) % 32
-        kind = {0: "reset", 1: "store", 31: "decide"}.get(j, "integrate")
-        return kind, True
-    if cal_en and n == 194:
-        return "reset", False          # final reset, normal mode
-    if n in clr_cycles:
-        return "reset", False
-    return "normal", False
-
-
-def expected_outputs(n, k, cal_en, codes=(32,), clr_cycles=()):
-    """Expected output levels (0/1) in the middle of tick k of cycle n.
-    codes[m] is the trim code after m decisions (codes[0] = 32); decision m is made at the edge
-    into tick 6 of cycle 33 + 32 m."""
-    if n < 0:
-        return dict(RESET_OUT)
-    kind, calm = cycle_kind(n, cal_en, clr_cycles)
-    start = kind == "start"
-    decisions = sum(1 for m in range(6) if cal_en and (n > 33 + 32 * m or (n == 33 + 32 * m and k >= 6)))
-    code = codes[min(decisions, len(codes) - 1)]
-    bias = int(k <= 4)
-    out = {
-        "p1": int(start or 6 <= k <= 37),
-        "p1_in": int(not (start or calm) and 6 <= k <= 38),
-        "p2": int(kind in ("normal", "integrate", "decide") and 1 <= k <= 3),
-        "p2_cm": int(start or calm or 1 <= k <= 4),
-        "rst_int": int(start or (kind == "reset" and 1 <= k <= 4)),
-        "hold": int(kind == "store" and 1 <= k <= 2),
-        "samp": int(kind == "decide" and 1 <= k <= 2),
-        "bp_en": bias,
-        "bn_en": bias,
-        "strobe": int(kind in ("normal", "decide") and k == 4),
-        "done": int(bool(cal_en) and n >= CAL_END),
-        "vout_valid": int(not start and 2 <= k <= 4),
-    }
-    for b in range(6):
-        out[f"t{b}"] = (code >> b) & 1
-    return out
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ctrl_timing import OUTPUTS, TICK, TICKS, expected_outputs  # noqa: E402  (the timing table)
 
 
 def read_wrdata(path, names):
@@ -200,7 +146,6 @@ def main(argv=None):
     stop = t0 + cycles * TICKS * TICK + TICK
     m_from, m_to = t0 + 2 * TICKS * TICK, t0 + 3 * TICKS * TICK     # cycle 2, normal, one sample
     data = os.path.join(work, "outputs.txt")
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     from gates2spice import kit_cells
     inv_cell = "* the load cell, copied unchanged from the kit's SPICE file\n" + kit_cells(cells)[1]["sky130_fd_sc_hd__inv_1"]
     loads = "\n".join(f"xl_{p} {p} vss vss vdl vdl {p}_b sky130_fd_sc_hd__inv_1" for p in OUTPUTS)

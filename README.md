@@ -99,8 +99,9 @@ then runs the tests; after that:
     make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png (about 12 minutes)
     make check    # the tests: build, pytest, signoff run on each configuration, then signoff/pending (about 18 minutes on 8 cores)
 
-`make build` makes the netlists from the xschem leaves, the controller's d_cosim and kit-cell builds
-and the layouts of ota_cfc and ddsb_bias (Magic scripts in layout/); nothing generated is committed
+`make build` makes the netlists from the xschem leaves, the controller's d_cosim and kit-cell builds,
+the layouts of ota_cfc and ddsb_bias (Magic scripts in layout/) and the benches' control sources
+(build/benches/, from the timing table rtl/ctrl_timing.py); nothing generated is committed
 but the plots, each of which names its generator. Longer runs outside CI: `make crossings` (each
 block's shortest bench at the crossings, about 20 minutes on 4 cores) and `make power-ff` (the power
 bench at the fast corner, about 9 minutes).
@@ -124,8 +125,8 @@ caught by LVS).
 | xschem/ | leaf cells, one a file: ota_cfc, ddsb_bias, trim_dac, tgate, sa_comp (sizes explained beside the devices) |
 | layout/ | Magic scripts that draw ota_cfc and ddsb_bias with the kit's device procedures; the plot script |
 | spice/ | upper levels: integrator, ullint_analog, ullint (with the controller through d_cosim), ctrl_cosim |
-| rtl/ | ullint_ctrl (sequencer and offset search), its clock cells, the synthesis script and the kit-cell netlist generator |
-| benches/ | ngspice decks, one a bench; figure names are the locked limits'; crossings.sh |
+| rtl/ | ullint_ctrl (sequencer and offset search), its clock cells, its timing table (ctrl_timing.py), the synthesis script and the kit-cell netlist generator |
+| benches/ | ngspice decks, one a bench; figure names are the locked limits'; controls.py (the control sources of settle, droop and bias_restore, from the timing table); crossings.sh |
 | meas/ | measurement code (Python) where a deck can't do it: power, offset_dc, noise, the demo plot |
 | tests/ | pytest: measurement code and the controller (Icarus benches, reset test); inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the open items; design.toml (design runs only, never in CI) |

@@ -329,6 +329,64 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
   node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
 
+### Timing table (rtl/ctrl_timing.py)
+- Where it lives: the controller's timing is written once, in rtl/ctrl_timing.py: TABLE gives the
+  ticks in which each switch, bias and valid output is high in each kind of cycle (off, that is rst_n
+  low; start, reset, store, integrate, decide, normal), CAL_MODE calibration mode's p2_cm and p1_in;
+  cycle_kind and expected_outputs add the controller's order of cycles, the trim code and done. The
+  RTL is held to it by tests/test_ctrl.py (the d_cosim model, a whole calibration and two normal
+  cycles, every output in the middle of every tick); rtl/gates_check.py and meas/power.py check the
+  kit-cell controller against the same expected_outputs. benches/controls.py writes the control
+  sources of settle, droop and bias_restore (build/benches/BENCH_controls.spice, `make controls`,
+  part of `make build`, never committed) from each deck's `* cycles:` and `* controls:` lines: a PWL
+  source a control, 0 V at time 0, each change at its tick's start with a 2 ns edge, through 1 kohm.
+  A deck that names an unknown kind or control, or runs past its cycles, stops the build; a missing
+  file stops signoff. tests/test_controls.py checks the table (known levels; a garbled table
+  fails), the generator (p2's corners for one normal cycle, no p2 in a store cycle, calibration
+  mode's p2_cm and p1_in, settle's rst_int and droop's p2 equal to the hand-written PWL they
+  replace, every control of the three benches against the table in every tick, a generated file read
+  by ngspice, a wrong kind, control or deck failing). tests/ctrl_tb.sv keeps its own expectations,
+  written apart from the design, as before.
+- The hand-written copies had drifted by 2 ns: a PULSE source (the bias enables and p1 in
+  integrator_fixture.spice and bias_restore.sp; vout_valid; settle's p2, p2_cm and p1_in) falls 2 ns
+  after its tick's start (its width counts from the end of the rise), a PWL source (rst_int; droop's
+  p2, p2_cm and p1_in) at it. So at tick 5 the bias and vout_valid went off 2 ns after rst_int
+  opened (in droop also after p2_cm); the controller changes all of them at one clock edge, as its
+  d_cosim model drives the channel benches. Now every edge starts at its tick. Two other changes follow the table: droop's
+  calibration-mode cycles hold p2_cm from tick 0 (it was from tick 1) and the normal-mode store cycle
+  after one opens it in tick 0, as the controller does after its last search cycle; vout_valid is
+  high in ticks 2..4 of the first cycle too (a reset cycle, not the bias-start cycle).
+- Figures before (commit 9f6354b) and after, `signoff sim signoff/ullint.toml settle|droop` and
+  `signoff sim signoff/ddsb_bias.toml bias_restore`, --corner tt, 2026-12-25; ota_cfc and ddsb_bias
+  extracted, the other cells schematic; droop at 105 C, and at 105 C and 1.62 V for droop_ff_1v62:
+
+  | figure | before | after |
+  |---|---|---|
+  | settle: settle_ns, settle_ch_ns | 742.880, 1212.82 | 742.879, 1212.89 |
+  | settle: ns_err_mv, restore_ns, kick_mv | 0.367, 301.71, 10.746 | 0.372, 300.97, 10.746 |
+  | settle: dac_line_ns, dac_drop_mv | 1264.81, 73.436 | 1264.81, 73.440 |
+  | droop 105 C: droop_mv, droop_ch_mv, off_fall_mv | 0.078790, 0.013398, 33.6532 | 0.078786, 0.081261, 33.6508 |
+  | droop 105 C, 1.62 V: the same | 0.170353, 0.016972, 51.7932 | 0.170311, 0.060227, 51.7365 |
+  | bias_restore: restore_ns (vbn, vbp) | 235.313 (117.313, 235.313) | 235.313 (117.313, 235.313) |
+
+  Traced with ngspice on signoff's run.sp of the new decks, sources swapped back by hand: with the
+  old sources, settle gives the old figures to the last digit and droop within 3.2 uV, so the decks'
+  rearrangement changes nothing; settle without vout_valid in cycle 0 gives the new figures, and so
+  does droop with the old p2_cm. The differences come from the 2 ns. droop_ch_mv, the channel case's
+  next-stage samples, hangs on the order of bias-off, vout_valid-off and p2_cm-off at tick 5: 0.0134
+  mV with the bias and vout_valid 2 ns late (the old decks), 0.0056 with only the bias late, 0.0813
+  with all at once; it stays far below the 1 mV of the row, but its value below 0.1 mV means little.
+  Every vout level in droop moved by -0.29 mV at 105 C (-0.18 mV at 1.62 V; settle -0.14 mV): the
+  charge that Ci keeps at the end of a reset cycle depends on whether the op-amp goes off with
+  rst_int's opening or 2 ns after (with only the bias 2 ns late, the old levels come back).
+  droop_mv, a difference of two levels, moved by 4 nV at 105 C and 42 nV at 1.62 V.
+- Simulation cost is unchanged (ngspice's own counts, rusage, on copies of signoff's run.sp, tt, one
+  thread, before and after run side by side): settle 12771 time points and 38163 iterations against
+  12773 and 38226 before (72 s against 78 s of analysis); droop at 105 C (the transient run twice in
+  that copy) 9518 time points and 29613 iterations against 9514 and 29656; in the signoff runs droop
+  took 51.6 s of analysis at 105 C before and after, 51.2 and 54.1 s at 1.62 V, and bias_restore 21 s
+  of wall time both times.
+
 ## Crossings
 
 `make crossings` (benches/crossings.sh; signoff sim, one thread a run, fixed seeds), 2026-12-25, after
