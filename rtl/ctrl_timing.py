@@ -19,7 +19,7 @@ reset      0-4    0-4    1-4      1-4    -    6-37  6-38   -     -     -       2
 store      0-4    0-4    -        1-4    -    6-37  6-38   1-2   -     -       2-4
 integrate  0-4    0-4    -        1-4    1-3  6-37  6-38   -     -     -       2-4
 decide     0-4    0-4    -        1-4    1-3  6-37  6-38   -     1-2   4       2-4
-normal     0-4    0-4    -        1-4    1-3  6-37  6-38   -     -     4       2-4
+normal     0-4    0-4    -        1-4    1-3  6-37  6-38   -     -     -       2-4
 """
 
 # calibration mode: Cs's left plate stays on vcm (the input shorted inside)

@@ -7,14 +7,15 @@
 // glitch reaches a switch.
 //
 //   tick:     0         1               4              5                     6              38      39
-//   normal    bias on   p2, p2_cm on    p2 off,        p2_cm off, bias off,  p1, p1_in on   p1 off  p1_in off
-//                                       strobe on      strobe off            (trim changes)
-//   reset     as normal, with rst_int in ticks 1..4 in place of p2, and no strobe
-//   store     as normal, with hold in ticks 1..2 in place of p2, and no strobe
+//   normal    bias on   p2, p2_cm on    p2 off         p2_cm off, bias off   p1, p1_in on   p1 off  p1_in off
+//                                                                            (trim changes)
+//   reset     as normal, with rst_int in ticks 1..4 in place of p2
+//   store     as normal, with hold in ticks 1..2 in place of p2
 //   integrate as normal; in the 30th of a bit also samp in ticks 1..2, and strobe at tick 4;
 //             hold and samp open at tick 3, a tick before p2: S3's injection at tick 4 must not
 //             reach vsamp, which vhold (stored with no transfer) never sees;
-//             in the others, no strobe (the held start level sees no comparator kickback)
+//             no other cycle strobes: the comparator's kickback reaches vout through the
+//             open S5 and S6 and moved each normal transfer by -0.07 mV (docs/notes.md)
 //   vout_valid is high in ticks 2..4 of every cycle except the bias-start cycle.
 //   Calibration mode (search cycles, and the biased reset before them when cal_en = 1):
 //   p2_cm stays on and p1_in stays off, so Cs's left plate sits at vcm (input shorted inside).
@@ -207,7 +208,7 @@ module ullint_ctrl (
       p1_in_q <= !cal_m && w_6_38;
       hold_q <= k_store && w_1_2;    // open at tick 3, a tick before p2 opens (S3's injection)
       samp_q <= k_decide && w_1_2;
-      strobe_q <= (k_normal || k_decide) && w_4;
+      strobe_q <= k_decide && w_4;
       valid_q <= !k_start && w_2_4;
     end
   end

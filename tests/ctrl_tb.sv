@@ -102,7 +102,7 @@ module ctrl_tb;
     logic x_hold = (kd == K_STORE) && k >= 1 && k <= 2;
     logic x_samp = (kd == K_DECIDE) && k >= 1 && k <= 2;
     logic x_bias = (k <= 4);
-    logic x_strobe = (kd == K_NORM || kd == K_DECIDE) && k == 4;
+    logic x_strobe = (kd == K_DECIDE) && k == 4;
     logic x_valid = !st && k >= 2 && k <= 4;
     logic x_done = cal_en && n >= NCAL_END;
     int m = 0;                        // decisions made: edge into tick 6 of cycles 33 + 32 i

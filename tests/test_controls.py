@@ -60,7 +60,7 @@ def test_levels_known_answers():
     high = lambda kind, calm, k: {n for n, v in ctrl_timing.levels(kind, calm, k).items() if v}
     assert high("normal", False, 0) == {"bp_en", "bn_en"}
     assert high("normal", False, 1) == {"bp_en", "bn_en", "p2", "p2_cm"}
-    assert high("normal", False, 4) == {"bp_en", "bn_en", "p2_cm", "strobe", "vout_valid"}
+    assert high("normal", False, 4) == {"bp_en", "bn_en", "p2_cm", "vout_valid"}
     assert high("normal", False, 5) == set()
     assert high("normal", False, 38) == {"p1_in"}
     assert high("store", False, 2) == {"bp_en", "bn_en", "p2_cm", "hold", "vout_valid"}
