@@ -11,13 +11,14 @@ import sys
 from pathlib import Path
 
 from meas import offset_dc, power
-from meas.model_match import ModelError, run_model
+from meas.model_match import FIRST, VCM, ModelError, block_deck, link_controller, run_model, settled
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_DECK = ROOT / "benches/offset_dc.sp"
 COMP_DECK = ROOT / "benches/comp_offset.sp"
 G = 0.25                          # Cs/Ci
 SPAN = (-12.0, 12.0, 0.37)        # planted offsets (mV): inside the cold trim range, odd spacing
+SHORT_U = [0.0] * 4               # the transfer run: four transfers with the input shorted
 NUMBER = r"([-+0-9.eE]+)"
 
 
@@ -45,10 +46,19 @@ def comp_figures(text):
     return out
 
 
-def model_params(os_mv, comp_mv):
-    """The model's parameters from the sample's offsets at every code (mV, unity feedback) and its
-    comparator offset (mV): the transfer's offset is the unity-feedback one."""
-    lines = [f"g {G}", "code_ref 32", f"d0 {G * os_mv[32] * 1e-3:.9g}", f"vrst {os_mv[32] * 1e-3:.9g}",
+def transfer_offset(columns, vdd):
+    """d0 (V a transfer) from the transfer run: the mean of its third and fourth steps (the first
+    two carry the held trim line's settling after reset); vrst, the reset level less vcm."""
+    vrst = settled(columns, "v(rst_int)", vdd, [1], 5)[0] - VCM
+    levels = settled(columns, "v(p2)", vdd, range(FIRST, FIRST + len(SHORT_U)), 4)
+    steps = [b - a for a, b in zip(levels[1:3], levels[2:4])]
+    return sum(steps) / len(steps), vrst
+
+
+def model_params(os_mv, comp_mv, d0, vrst):
+    """The model's parameters: the sample's transfer offset at code 32 (d0), its offsets at every
+    code in unity feedback (mV) for the trim levels, its comparator offset (mV)."""
+    lines = [f"g {G}", "code_ref 32", f"d0 {d0:.9g}", "d1 0", f"vrst {vrst:.9g}",
              f"vos_cmp {comp_mv * 1e-3:.9g}"]
     lines += [f"lev_{c:02d} {v * 1e-3:.9g}" for c, v in enumerate(os_mv)]
     return "\n".join(lines) + "\n"
@@ -83,23 +93,34 @@ def main():
     except KeyError as error:
         sys.exit(f"meas.cal_model runs as signoff's command bench: {error} is missing")
     try:
-        # measure the sample's offsets at every code and its comparator's offset
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        # measure the sample's offsets at every code, its transfer offset and its comparator's offset
         os_log = run_deck(folder, "offset_dc", compose(OFFSET_DECK, header, netlist))
         os_mv = offset_dc.read_offsets(os_log)
         dac = offset_dc.figures(os_mv)
+        link_controller(folder)
+        (folder / "transfer.txt").unlink(missing_ok=True)
+        run_deck(folder, "transfer", block_deck("transfer", header, netlist, SHORT_U))
+        d0, vrst = transfer_offset(power.read_columns(folder / "transfer.txt"), vdd)
         comp = comp_figures(run_deck(folder, "comp_offset", compose(COMP_DECK, header, netlist)))
 
         # run the controller's search on the model with those figures
         params = folder / "model.params"
-        params.write_text(model_params(os_mv, comp["offset_mv"]))
+        params.write_text(model_params(os_mv, comp["offset_mv"], d0, vrst))
         cal = model_figures(run_model(folder, params, ["+cal"]) +
                             run_model(folder, params, ["+span", f"+lo_mv={SPAN[0]}",
                                                        f"+hi_mv={SPAN[1]}", f"+step_mv={SPAN[2]}"]))
-    except (ModelError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        pre = d0 / G + 1e-3 * ((os_mv[31] + os_mv[32]) / 2 - os_mv[32])
+    except (ModelError, power.PowerError, KeyError, ValueError, OSError,
+            subprocess.TimeoutExpired) as error:
         sys.exit(f"meas.cal_model: {error}")
     print(f"offset_cal_mv = {abs(cal['offset_cal_mv']):.5g}")
     print(f"offset_cal_signed_mv = {cal['offset_cal_mv']:.5g}")
-    print(f"offset_pre_mv = {abs(dac['offset_pre_mv']):.5g}")
+    print(f"offset_pre_mv = {abs(1e3 * pre):.5g}")
+    print(f"offset_pre_dc_mv = {dac['offset_pre_mv']:.5g}")
+    print(f"d0 = {d0:.6g}")
+    # the transfer run's reset level against the offset_dc deck's at code 32: the same die
+    print(f"reset_gap_mv = {1e3 * vrst - os_mv[32]:.4g}")
     print(f"offset_span_mv = {cal['offset_span_mv']:.5g}")
     print(f"trim_code = {cal['trim_code']:.0f}")
     print(f"cal_cycles = {cal['cal_cycles']:.0f}")
