@@ -4,6 +4,7 @@
 #   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
 #   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
 #   make power-ff   the power bench once at the fast corner (outside CI; the power rows are set at tt)
+#   make flow       the controller through the stock OpenROAD flow to a routed block, timed (build/flow)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -12,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: build netlists rtl check demo pytest signoff clean crossings power-ff
+.PHONY: build netlists rtl check demo pytest signoff clean crossings power-ff flow
 build: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -46,6 +47,11 @@ crossings: build
 # bench power (meas/power.py) needs build/ctrl (make rtl) and the cells' netlists; two ngspice at once
 power-ff: build
 	signoff sim signoff/ullint.toml power --corner ff -j 1 --out build/power-ff
+
+# the controller's routed block: the stock flow (flow/config.mk, $FLOW_HOME) into build/flow, then
+# timed at the kit's slow and fast corners (meas/flow.py); NUM_CORES threads for OpenROAD, default 3
+flow:
+	python3 -m meas.flow build/flow
 
 # Layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl, each drawn by the shared
 # layout/draw.tcl with Magic and the kit's device procedures) and their plots. Each block deletes only

@@ -357,6 +357,51 @@ LSB, offset_dc_reach >= 0, offset_dc_step <= 0.7 mV. The settling aim of 800 ns 
 An earlier pass on the schematic found the one crossing miss (droop at ff, 1.62 V, 105 C; below),
 kept as the row droop_ff_1v62.
 
+## Controller's routed block (make flow)
+
+What runs: `make flow` (meas/flow.py) takes rtl/ullint_ctrl.sv and its two clock cells through the stock
+OpenROAD-flow-scripts as installed ($FLOW_HOME, platform sky130hd; flow/config.mk, flow/ullint_ctrl.sdc,
+flow/post_cts.tcl) to a finished block in build/flow, repairing at the kit's slow and fast Liberty
+(ss_n40C_1v60, ff_n40C_1v95) with a hold margin of 0.1 ns; the port budgets are re-read against the
+built tree's mean arrival before repair. It then times the routed netlist with the flow's extracted
+parasitics (OpenRCX SPEF) in OpenSTA (flow/sta.tcl), once with each Liberty alone, the committed SDC
+read with the tree built and a 5% derate (late slower, early faster, cells and nets). The bench `flow`
+of signoff/ullint.toml runs the same command.
+
+Figures (make flow, 2026-12-25, routed layout with extracted parasitics; `signoff sim
+signoff/ullint.toml flow` gave the same):
+- violations 0: the detailed router's final report is empty (its last iteration 0, after 106, 51 and
+  48) and the antenna check after routing finds 0 nets.
+- slack_slow_ns 0.254: the worst is a removal check (rsync[1] to cyc[2], the internal reset's
+  release); worst setup 298.03 ns (rst_n to bn_en). slack_fast_ns 0.095: removal rsync[1] to tick[5];
+  worst setup 299.24 ns. The same block at other kit Liberty (flow/sta.tcl by hand), setup / hold in
+  ns: ss_n40C_1v40 296.76 / 0.266, ss_100C_1v60 298.26 / 0.320, ff_100C_1v95 299.23 / 0.102,
+  tt_025C_1v80 298.96 / 0.179.
+- Cells: synthesis 217 cells, 2127 um2. Finished: 258 cells and 70 taps (37 flip-flops, 2 clock gates,
+  19 clkbuf_2 of the clock tree, 29 buffers of the flow's repair, 22 of them at the ports, 171 other
+  gates); cell area 2552 um2, core 5107 um2, die 74.9 x 74.9 um, utilisation 50%.
+- The kit's KLayout deck (sky130A_mr.drc, front and back end) on its GDS, run once by hand: 0 items.
+- Power as the flow reports it (report_power at the slow Liberty, its default activity, every clock
+  edge through both gates): 1.62 uW, 0.93 of it in the clock tree. Not a row: the power bench's logic
+  run has the netlist of rtl/synth.tcl, without the tree and port buffers.
+
+Run time (/usr/bin/time -v, 3 OpenROAD threads, the machine shared): `make flow` 1 m 40 s wall, 134 s
+user + 11 s system; `signoff sim signoff/ullint.toml flow --out build/flow-sim` 1 m 47 s wall, 139 s +
+12 s; `signoff run signoff/ullint.toml --only spec --items 'flow*' -j 3` 1 m 45 s wall, 141 s + 11 s.
+Detailed routing takes 42 s of it, global routing 13 s (the flow's own table).
+
+Design failures:
+- Clock tree power: the tree builder's own choice, clkbuf_16 at root and leaves, drew 3.38 uW in the
+  clock group of 4.11 uW (report_power as above; a run before the -nofsm fix below, 40 flip-flops and
+  2 clock gates on the tree). Cause: the builder sizes for drive, which a 2 MHz clock does not need.
+  Fix: CTS_BUF_LIST = clkbuf_2: 0.91 of 1.64 uW in the run with only that changed, cell area 3078
+  down to 2759 um2, both slacks still positive.
+- Recoded cycle state: the flow's synthesis made the 3-bit cycle state one-hot (6 registers, 40
+  flip-flops). Fix: SYNTH_ARGS = -nofsm, as rtl/synth.tcl has it: 37 flip-flops, 2552 um2.
+- Not changed: the tree builder removes the RTL's root buffer (u_clkbuf, clkbuf_2) and drives the
+  registers and gates from its own clkbuf_2 tree, so every clock pin still sees a kit buffer's edge;
+  the flow puts a clkdlybuf4s15_1 on each port.
+
 ## Simulation cost (DR-9)
 
 Measured with `signoff sim` on this machine (one ngspice thread a run):
