@@ -318,6 +318,22 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   output is therefore valid only while vout_valid is high (SR-3), which the datasheet must say. Not
   changed; the cause (which device discharges the output with the bias off) is not yet traced.
 
+### Model (model/ullint_model.sv) and the comparator's strobe
+- The model's first match missed: ramp_error_pct 2.77% at tt (model_match, ota_cfc and ddsb_bias
+  extracted, nominal devices): the analog level's ramp rose 2.424 mV a transfer where the block run
+  (the integrator alone) gave 2.491 mV. Traced by 6-cycle runs of the same deck: with the comparator's
+  strobe held low the analog level gave 2.4915 mV a transfer, the integrator's figure. Cause: the
+  controller strobed the comparator at tick 4 of every normal cycle (the plan's table), and its
+  kickback reached vout through the open S5 and S6, -0.067 mV a transfer, -0.27 mV referred to the
+  input. Calibration could not see it (the search's integrations are not strobed), so it stood as an
+  offset after trim. Fix: the strobe only in decide cycles (rtl/ullint_ctrl.sv, rtl/ctrl_timing.py);
+  model_match then 0.25% at tt and 0.10% at ss.
+- The transfer's offset is not the unity-feedback one: at tt, nominal, the offset_dc deck gives
+  +0.219 mV at code 32, a transfer -0.035 mV (-8.7 uV a step; model_match's block run). The
+  difference is the switches' charge injection, which a DC operating point can't see. So cal_model
+  takes d0 from a four-transfer run of each sample and the code levels from the DC deck; with the
+  DC offset alone the model would pick code 31 where the transistors pick 32.
+
 ### Benches
 - In ngspice's control language `>` and `<` redirect output, so `let x = a > b` cut the line and
   the settle deck failed with "RHS invalid". Fix: `gt` and `lt`.

@@ -1,0 +1,111 @@
+# ullint datasheet
+
+Duty-cycled switched-capacitor integrator with power-up offset calibration, sky130, 50 kS/s from
+1.8 V.
+
+ullint integrates the difference between its input and a reference, one charge transfer per sample:
+
+    vout[n+1] = vout[n] + (Cs/Ci) (vin - vcm + Vos),   Cs/Ci = 1 pF / 4 pF
+
+It is built for a loop-powered sensor transmitter, where every microwatt counts: the op-amp's bias
+rails are switched off between transfers (double dynamic switching bias), so the amplifier draws
+current for 2.5 us of each 20 us sample. At power-up a successive-approximation search trims the
+offset Vos with a 6-bit current DAC on the op-amp's folding nodes, judged by a StrongARM comparator.
+
+## Features
+
+- 50 kS/s (2 MHz clock, 40 ticks a sample), one supply of 1.62 to 1.98 V, -40 to 105 C
+- average power 7.6 uW at 1.8 V, 27 C, logic included (limit 22 uW)
+- stray-insensitive integrator: 1 pF sampling and 4 pF integrating MIM capacitors, transmission-gate
+  switches, a reset T-switch
+- complementary folded-cascode op-amp, DC gain above 70 dB over a 0.5 to 1.1 V output, 2 pF load
+- offset calibration at power-up in 195 cycles (3.9 ms): input-referred offset after trim within
+  1.5 mV at every corner over mismatch (0.5 mV steps, +-15.75 mV range at 27 C)
+- a valid flag for the next stage's sampling, a synchronous restart (`clr`) that keeps the trim
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| vin | analog in | 0 to vdd | input; vin - vcm is integrated (disconnected inside during calibration) |
+| vcm | analog in | 0.8 V | reference and output's start level; drive from at most 1 kohm |
+| iref | analog in | 1 uA into the pin | bias reference (its power is not counted in the power figure) |
+| vout | analog out | 0.5 to 1.1 V linear | integrator output; drives up to 2 pF; valid only while vout_valid is high |
+| clk | logic in | 2 MHz | sample clock; one sample is 40 clock periods (ticks) |
+| rst_n | logic in | active low | asynchronous reset, synchronised release; while low the bias is off and both capacitors are discharged |
+| cal_en | logic in | static | 1: run the offset search after each reset release; 0: start at the mid code 32 |
+| clr | logic in | synchronous | ask for one biased reset cycle (vout back to vcm + Vos); trim and done are kept |
+| done | logic out | | calibration finished (stays low when cal_en = 0) |
+| trim[5:0] (t5..t0) | logic out | | trim code, offset binary: level (code - 31.5) x 0.5 mV at 27 C |
+| vout_valid | logic out | | vout is driven and settled: the next stage may sample only while it is high |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 105 | C |
+| clock | | 2 | | MHz |
+| sample rate | | 50 | | kS/s |
+| vcm | | 0.8 | | V |
+| iref | | 1 | | uA |
+| load on vout | | 2 | 2 | pF |
+
+## Normal operation
+
+After rst_n rises, the channel starts its bias (cycle 0), resets its integrating capacitor with the
+bias on (cycle 1), then integrates one sample every 40 ticks. Each sample (20 us):
+
+| tick | 0 | 1 | 2 | 4 | 5 | 6 | 38 | 39 |
+|---|---|---|---|---|---|---|---|---|
+| bias (bp_en, bn_en) | on | | | | off | | | |
+| transfer (S2 p2_cm, S3 p2) | | close | | S3 opens | S2 opens | | | |
+| sampling (S4 p1, S1 p1_in) | | | | | | close | S4 opens | S1 opens |
+| vout_valid | | | high | high | low | | | |
+
+- The op-amp is on in ticks 0 to 4 (2.5 us of 20 us); its bias rails are restored in tick 0.
+- The input is sampled on Cs in ticks 6 to 38 (bottom-plate sampling: the right plate's switch S4
+  opens a tick before the left plate's S1) and transferred into Ci in ticks 1 to 3.
+- The output is driven and settled in ticks 2 to 4. **The next stage samples vout only while
+  vout_valid is high** (it connects its own capacitor then and opens it when vout_valid falls).
+  Outside that window the op-amp is off and vout drifts (tens of mV at 105 C); it returns within
+  the next transfer.
+
+## Calibration (cal_en = 1)
+
+After the biased reset, the controller runs a 6-bit successive-approximation search, most
+significant bit first, starting from code 32. For each bit (32 cycles): a biased reset, a store
+cycle (vout onto vhold), 30 transfers with the input shorted inside (Cs's left plate held on vcm),
+vout onto vsamp in the 30th, and the comparator's decision at its tick 4: cmp = 1 (vsamp > vhold: the
+offset plus the trim level is positive) clears the bit. After 30 transfers vsamp - vhold is 7.5 times
+the input-referred offset, so the comparator's own offset counts 7.5 times less. A final biased reset
+at the chosen code follows, and done rises at cycle 195 (3.9 ms after release). Normal cycles
+follow with the trim code kept. Beyond the trim range the search ends at code 0 or 63. cal_en is read
+at the end of cycle 1 and must be held until done.
+
+## Special cases
+
+- **Restart (clr)**: a request in any tick makes the next cycle a biased reset (vout back to
+  vcm + Vos); trim and done are kept. A request during the start or search cycles is served by
+  their own next reset cycle.
+- **Reset (rst_n low)**: the bias is off, the reset T-switch, S2 and S4 are closed (Ci and Cs hold no
+  charge), every other switch is open, trim = 32, done low, from the first instant, before any clock
+  edge. Release is synchronised (two clock edges); a calibration interrupted by reset starts again
+  after release.
+- **cal_en = 0**: normal cycles from cycle 2 at code 32; done stays low.
+
+## Results
+
+RESULTS
+
+## Curves
+
+CURVES
+
+## Model
+
+A real-number SystemVerilog model (model/ullint_model.sv) instantiates the controller and models the
+channel by the integrator law with per-corner parameters taken from short transistor runs; docs/model.md
+gives its equations, parameters and what it leaves out.
