@@ -1,10 +1,4 @@
-# ullint_ctrl builds, included by the top Makefile. `make rtl` writes into $(CTRL_DIR):
-#   ullint_ctrl.vvp         Icarus build of ullint_ctrl_cosim, run by d_cosim (spice/ctrl_cosim.spice)
-#   ullint_ctrl_syn.json/.v Yosys netlist of ullint_ctrl in sky130_fd_sc_hd cells (typical Liberty)
-#   ullint_ctrl_syn_stat.txt  cell count and area
-#   ullint_ctrl_gates.spice `.subckt ullint_ctrl_gates`, the same netlist as kit cells for ngspice
-# `make rtl-gates-check` runs the kit-cell netlist in ngspice against the timing table and prints
-# its supply current (about 25 minutes on one core).
+# ullint_ctrl builds
 CTRL_DIR ?= build/ctrl
 CTRL_RTL ?= rtl/ullint_clkbuf.sv rtl/ullint_clkgate.sv rtl/ullint_ctrl.sv
 CTRL_COSIM_TOP ?= rtl/ullint_ctrl_cosim.sv

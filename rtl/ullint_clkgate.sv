@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
-// ullint_clkgate: integrated clock gate (latch on the low phase, then AND).
-// gclk pulses only for clock edges whose preceding low phase saw en high; en may change
-// anywhere in the high phase without a glitch on gclk.
-// Synthesis (-D SYNTHESIS) maps it to the kit's cell sky130_fd_sc_hd__dlclkp_1; simulation uses
-// the same function written out.
+// ullint_clkgate: integrated clock gate
 module ullint_clkgate (
     input  logic clk,
     input  logic en,

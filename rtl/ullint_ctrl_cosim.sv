@@ -1,11 +1,5 @@
 `timescale 1ns / 1ps
-// ullint_ctrl_cosim: ullint_ctrl with one input vector and one output vector, the top module of
-// the Icarus build that ngspice's d_cosim runs (spice/ctrl_cosim.spice).
-// d_cosim hands over the vector's bits most significant first, in the order of the instance's
-// port list:
-//   din  = {clk, rst_n, cal_en, clr, cmp}
-//   dout = {p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe,
-//           trim[5], trim[4], trim[3], trim[2], trim[1], trim[0], done, vout_valid}
+// ullint_ctrl_cosim: the controller for d_cosim
 module ullint_ctrl_cosim (
     input  logic [4:0]  din,
     output logic [17:0] dout

@@ -1,10 +1,4 @@
-* ullint_ctrl_cosim: the controller ullint_ctrl (rtl/ullint_ctrl.sv) for ngspice, run by Icarus
-* Verilog through d_cosim. Inputs cross at vdd/2 (adc_bridge); outputs are 0 / vdd with 2 ns edges
-* (dac_bridge), levels taken between each node and vss. Every output drives only logic inputs
-* (the kit inverters that drive the switches). The digital part draws no supply current: the power
-* bench runs the kit-cell netlist (ullint_ctrl_gates) for that.
-* Needs build/ctrl/ullint_ctrl.vvp (make rtl); $ROOT is the project's root.
-* Outputs t5..t0 are trim[5:0] (offset binary).
+* ullint_ctrl_cosim: the controller in ngspice
 .subckt ullint_ctrl_cosim clk rst_n cal_en clr cmp p1 p1_in p2 p2_cm rst_int hold samp bp_en bn_en
 + strobe t5 t4 t3 t2 t1 t0 done vout_valid vdd vss
 

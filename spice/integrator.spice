@@ -1,16 +1,4 @@
-* integrator: stray-insensitive switched-capacitor integrator of ullint (upper level, hand-written SPICE).
-*
-* vout[n+1] = vout[n] + (Cs/Ci) (vin - vcm + Vos), Cs = 1 pF, Ci = 4 pF (non-inverting).
-* p1:  S1 (p1_in) puts vin on Cs's left plate, S4 (p1) puts vcm on its right plate.
-* p2:  S2 (p2_cm) puts vcm on the left plate, S3 (p2) joins the right plate to the summing node.
-* rst_int closes the reset T-switch (sum to vout, unity feedback); while it is open the T's middle
-* node sits on vcm, so the leakage across the open T comes from a node at the summing node's level.
-* Every control arrives as one logic wire from the controller and is buffered here by two kit
-* inverters, which give both polarities with real edges; the trim bits likewise.
-* Capacitors are cap_mim_m3_1 units of 1 pF (W = L = 22.2 um: (22.2 + 0.15)^2 x 2 fF/um2 = 1.0 pF),
-* top plate (c0) on the summing-node side, bottom plate (c1) on a driven node.
-* Wire loads and the MIM bottom plates' capacitance to substrate are estimates (C*_w), to be
-* replaced by extraction.
+* integrator: switched-capacitor integrator
 .subckt integrator vin vcm vout iref p1 p1_in p2 p2_cm rst_int bp_en bn_en t5 t4 t3 t2 t1 t0 vdd vss
 
 * --- drivers: in -> inv -> x_b -> inv -> x (kit cells, inv_1: a few fF of switch gates each)

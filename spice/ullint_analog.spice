@@ -1,7 +1,4 @@
-* ullint_analog: the analog level of ullint (upper level, hand-written SPICE).
-* The integrator, the hold and sample paths (S5 + 1 pF, S6 + 1 pF, identical so that injection and
-* kickback are common mode at the comparator, DR-2) and the StrongARM comparator.
-* cmp = 1 means vsamp > vhold: the integrator ramp rose over the 30 transfers of a bit.
+* ullint_analog: the channel's analog level
 .include integrator.spice
 .subckt ullint_analog vin vcm vout iref p1 p1_in p2 p2_cm rst_int hold samp bp_en bn_en strobe
 + t5 t4 t3 t2 t1 t0 cmp vdd vss
