@@ -16,6 +16,10 @@
 
 vin   vin_s 0 {vcmv+vdc}
 
+* solve with KLU: the same figures as the default sparse solver in about a tenth less time. The
+* clock's breakpoints set most of the time points (docs/notes.md, DR-9): no step option helps
+.option klu
+
 .control
 save v(vout) v(vns) v(xdut.p2) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * at most 225 cycles after reset release, then stop at done

@@ -384,6 +384,63 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   After the layout rule became one pattern rule, once more (commit 3cdc27e): 17 m 42 s wall,
   7814 s user + 83 s system = 132 min of CPU, green, every figure as in the run of 01be10e. On
   a 2-core machine about 65-70 minutes are to be expected (CPU time over 2), past the 30-minute aim.
+- offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
+  Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
+  a dc sweep of one source standing for the code (bits from behavioural sources) gave the same
+  offsets in the same time, every point falling back to gmin stepping (six points at code 0 took
+  1776 iterations; itl2 = 2000 and the KLU solver the same), so a dc sweep or a .nodeset start costs
+  as much as a fresh op.
+- offset_dc, tried on the tt netlist of run build/cost-od-tt-old (ngspice alone, core extracted): one
+  op at code 0, then one transient in which the code steps 0..63 with vout - vcm read at the end of
+  each dwell (a settled state with constant sources solves the DC equations). Trapezoidal, 100 ns
+  largest step: within 0.2 uV of the ops, 7101 points, 12.7 s; 1 to 5 us steps: 3.3-3.9 s but 1.2-1.8
+  uV off and still moving 2-3 uV in the dwell's last quarter (the trapezoidal rule rings on stiff
+  nodes at long steps). Gear: within 0.05 uV with dwells of 4, 5 and 10 us, 1615 points of which 220
+  rejected; trtol 20: 1144 points, none rejected, the same readings; 100 ns code edges in place of
+  10 ns: 987 points; KLU: about 7% less time, the same readings. Kept: gear, trtol 20, KLU, 5 us a
+  code, 100 ns edges, with two guards that void a run: vout - vcm moving more than 1 uV over a
+  dwell's last microsecond (seen 0.007 / 0.043 / 0.024 uV at tt / ss / ff) and code 63 more than
+  1 uV from its own DC operating point (seen at most 0.011 uV).
+- offset_dc, result (signoff sim signoff/ullint.toml offset_dc --samples 0 at each corner, ota_cfc
+  and ddsb_bias extracted, the rest schematic; runs build/cost-od-CORNER-old and -new, 2026-12-25):
+  ngspice alone 16.9 / 29.2 / 15.6 s of CPU before, 4.7 / 4.0 / 4.8 s after at tt / ss / ff (the
+  whole signoff sim, extraction included, 18.1 / 29.7 / 17.0 s before, 6.9 / 6.6 / 7.2 s after).
+  Largest difference in any code's offset 0.01 / 0.1 / 0.01 uV; on the two mismatch samples at tt
+  (--samples 2, runs build/cost-od-mc-old and -new) 0.01 uV, and the rows' figures the same
+  (offset_dc_dnl 0.13711 and 0.20336 LSB, reach 13.543 and 16.6 mV, step 0.47671 and 0.53274 mV);
+  nominal DNL 0.0428956 / 0.0399011 / 0.0455757 LSB (0.0397636 at ss before: 0.07 uV in one step).
+  The planted fault trim_dac_bit4_swap is still caught: nominal DNL 66.0 LSB at tt (one run on a
+  patched copy, outside signoff's faults check).
+- calibrate, what takes the time (a 300 us run from the tt netlist of build/cost-cal-tt-old, ngspice
+  alone, 54 s; search cycles 2 to 13 counted): 1405 time points a 20 us period, 2.9 Newton
+  iterations a point, 2121 equations. The 2 MHz clock's 80 edges a period set 1200 of them: ngspice
+  lands on both corners of each 2 ns edge and takes four steps inside it, restarts after a
+  breakpoint at a tenth of the step before (0.16 ns), and lets a step at most double, so each half
+  clock period takes 15 points (up to 84 ns) whatever the circuit does. A quiet tick costs 30 points:
+  the off-phase's 31 quiet ticks 930 (two thirds of the period), the on-phase (ticks 0 to 6) 412,
+  tick 38 45. One point is rejected at every clock edge (1151 in the run, 1152 edges): the
+  controller's input bridge posts the clock 1 ns after the crossing, behind the step already taken.
+- calibrate, tried on that 300 us run (vout 5 ns before each p2 opening compared with the default
+  run's): a larger largest step changes nothing, as the longest step (84 ns) stays under the 200 ns
+  of `tran 200n`; trtol 20 and itl4 20 or 40: the same points, iterations and waveform (the
+  truncation error never limits a step here); minbreak 3 ns: no change; saving only vout and p2: no
+  change in time; bypass = 1: vout 164 uV off at the transfers, not kept; KLU: the same waveform,
+  6-10% less time, kept. What would shorten the run is fewer breakpoints at the clock (its source or
+  the controller's input bridge), which the bench keeps as they are.
+- calibrate, result (signoff sim signoff/ullint.toml calibrate --samples 0, core extracted, RTL in
+  d_cosim, 2026-12-25): at tt 13 m 28 s wall and 797 s of CPU before (run build/cost-cal-tt-old),
+  12 m 39 s and 725 s with KLU (build/cost-cal-tt-klu, not at the same time as the first); at ss, both
+  at once, 15 m 08 s and 872 s before (build/cost-cal-ss-old), 12 m 33 s and 719 s after
+  (build/cost-cal-ss-klu). Every figure the same to its last printed digit: at tt cal_cycles 195.070,
+  trim_code 31, residual_mv 0.578743 (signed -0.578743), step_mv 2.35531; at ss 195.070, 32, 0.126457
+  (signed -0.126457), 2.46839.
+- comp_offset (about 6 s a run, 90 runs): the 49-decision staircase takes 5.2 s of the 6.0 s of
+  analysis, 287 points a decision, half of them at the strobe and its release (ticks 7 and 8: the
+  latch's regeneration at reltol 1e-4). A largest step of 500 ns in place of 125 ns: 4% fewer points,
+  the same figures; not kept, no clear cut. A coarse staircase before a fine one would take fewer
+  decisions but changes the sequence of decisions the offset is read from; not tried.
+- Expected effect on CI (estimated from the runs above, CI not rerun): offset_dc's 63 runs about 15 s
+  of CPU less each, calibrate's six runs 70-150 s less each: about 25 of the 132 CPU-minutes.
 
 ## Rows and budgets not met
 
