@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from meas import offset_dc, power
-from meas.model_match import FIRST, VCM, ModelError, block_deck, link_controller, run_model, settled
+from meas.model_match import FIRST, VCM, ModelError, block_deck, run_model, settled
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_DECK = ROOT / "benches/offset_dc.sp"
@@ -98,7 +98,6 @@ def main():
         os_log = run_deck(folder, "offset_dc", compose(OFFSET_DECK, header, netlist))
         os_mv = offset_dc.read_offsets(os_log)
         dac = offset_dc.figures(os_mv)
-        link_controller(folder)
         (folder / "transfer.txt").unlink(missing_ok=True)
         run_deck(folder, "transfer", block_deck("transfer", header, netlist, SHORT_U))
         d0, vrst = transfer_offset(power.read_columns(folder / "transfer.txt"), vdd)
