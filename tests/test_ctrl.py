@@ -1,11 +1,7 @@
-"""Tests of the controller ullint_ctrl: the self-checking Icarus bench (tests/ctrl_tb.sv) on the
-RTL and on the synthesised kit-cell netlist, the reset test, the builds of rtl/rtl.mk, the
-kit-cell SPICE netlist, and the d_cosim model in ngspice.
-
-Known answers: the search ends at the largest code whose level (code - 31.5) x 0.5 mV leaves
-Vos + level <= 0: Vos = +3.1 mV -> 31.5 - 6.2 = 25.3 -> 25; -7.7 mV -> 31.5 + 15.4 = 46.9 -> 46;
-+20 mV -> below 0 -> 0; -20 mV -> above 63 -> 63. done rises in cycle 195 (2 start cycles,
-6 x 32 search cycles, 1 final reset).
+"""Tests of the controller ullint_ctrl: the logic bench around the model (meas/logic.py,
+model/logic_tb.sv) on the synthesised kit-cell netlist, the builds of rtl/rtl.mk, the kit-cell
+SPICE netlist, and the d_cosim model in ngspice. The bench's runs on the RTL, its reader and the
+slips it catches are tested in tests/test_logic.py.
 """
 import json
 import os
@@ -20,37 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rtl"))
 import gates_check  # noqa: E402  (the timing table)
 import gates2spice  # noqa: E402
+from meas import logic  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 KIT_VERILOG = PDK / "libs.ref/sky130_fd_sc_hd/verilog"
 KIT_SPICE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RTL = [ROOT / "rtl/ullint_clkbuf.sv", ROOT / "rtl/ullint_clkgate.sv", ROOT / "rtl/ullint_ctrl.sv"]
-TB = ROOT / "tests/ctrl_tb.sv"
 CASES = ROOT / "tests/cases"
-
-
-def iverilog(out, sources, top="ctrl_tb", defines=()):
-    cmd = ["iverilog", "-g2012", "-o", str(out), "-s", top]
-    cmd += [f"-D{d}" for d in defines] + [str(s) for s in sources]
-    run = subprocess.run(cmd, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return out
-
-
-def vvp(image, *args):
-    run = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True,
-                         timeout=120)
-    return run.returncode, run.stdout + run.stderr
-
-
-def figures(text):
-    found = dict(re.findall(r"^(\w+) = (-?\d+)$", text, re.M))
-    return {k: int(v) for k, v in found.items()}
-
-
-@pytest.fixture(scope="module")
-def tb_rtl(tmp_path_factory):
-    return iverilog(tmp_path_factory.mktemp("rtl") / "ctrl_tb.vvp", RTL + [TB])
 
 
 @pytest.fixture(scope="module")
@@ -67,113 +38,20 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def tb_gates(built, tmp_path_factory):
-    src = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v",
-           built / "ullint_ctrl_syn.v", TB]
-    return iverilog(tmp_path_factory.mktemp("gl") / "ctrl_tb_gl.vvp", src,
-                    defines=("FUNCTIONAL", "UNIT_DELAY=#1"))
+def bench_gates(built, tmp_path_factory):
+    """The logic bench with the synthesised netlist in place of the RTL: the model instantiates
+    ullint_ctrl by name, and the netlist's module has that name."""
+    ctrl = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", built / "ullint_ctrl_syn.v"]
+    return logic.build(tmp_path_factory.mktemp("gl"), ctrl=ctrl, defines=("FUNCTIONAL", "UNIT_DELAY=#1"))
 
 
-# scenario, Vos in uV, expected final code, expected done cycle, least number of checks
-SCENARIOS = [
-    ("cal", 3100, 25, 195, 8000),
-    ("cal", -7700, 46, 195, 8000),
-    ("cal", 20000, 0, 195, 8000),       # beyond the range: saturated, no hang
-    ("cal", -20000, 63, 195, 8000),
-    ("restart", 3100, 25, 195, 12000),  # rst_n low in cycle 100, then a whole new search
-    ("clr", -7700, 46, 195, 8200),      # clr in the start cycles, the search, and after done
-    ("clr_final", 3100, 25, 195, 7900),  # clr during the final reset
-    ("nocal", 0, 32, -1, 480),          # cal_en = 0: reset code, done low, clr served
-]
-
-
-def check_run(image, scenario, vos_uv, code, done_cycle, least):
-    rc, out = vvp(image, f"+scenario={scenario}", f"+vos_uv={vos_uv}")
-    f = figures(out)
-    assert rc == 0 and "END" in out, out[-2000:]
-    assert f["failures"] == 0, out[-3000:]
-    assert f["unknown_outputs"] == 0, out[-3000:]
-    assert f["checks"] >= least
-    assert f["final_code"] == code
-    assert f["done_cycle"] == done_cycle
-
-
-@pytest.mark.parametrize("scenario,vos_uv,code,done_cycle,least", SCENARIOS)
-def test_rtl_bench(tb_rtl, scenario, vos_uv, code, done_cycle, least):
-    check_run(tb_rtl, scenario, vos_uv, code, done_cycle, least)
-
-
-@pytest.mark.parametrize("scenario,vos_uv,code,done_cycle,least",
-                         [SCENARIOS[0], SCENARIOS[1], SCENARIOS[4], SCENARIOS[5], SCENARIOS[7]])
-def test_gate_netlist_bench(tb_gates, scenario, vos_uv, code, done_cycle, least):
-    """The synthesised netlist (kit cells, clock gates included) passes the same bench."""
-    check_run(tb_gates, scenario, vos_uv, code, done_cycle, least)
-
-
-def test_reset_no_unknown_output(tb_rtl):
-    """rst_n low from time 0 with no event: every output defined at 1 ns, before any clock
-    edge, through reset and 20 cycles after release, on both clock phases."""
-    rc, out = vvp(tb_rtl, "+scenario=reset")
-    f = figures(out)
-    assert rc == 0 and "END" in out
-    assert f["unknown_outputs"] == 0 and f["failures"] == 0
-    assert f["checks"] >= 2 * 20 * 40
-
-
-def test_reset_test_flags_undriven_output(tmp_path):
-    """The reset test fails on a controller with an undriven output."""
-    image = iverilog(tmp_path / "stub.vvp", [CASES / "ctrl_stub_undriven.sv", TB])
-    rc, out = vvp(image, "+scenario=reset")
-    f = figures(out)
-    assert f["unknown_outputs"] > 0 and f["failures"] > 0
-    assert "UNKNOWN p2" in out
-
-
-# slips a designer could make, each applied to a copy of the RTL: the bench must fail
-SLIPS = [
-    ("cmp sign", "code[i] <= !cmp;", "code[i] <= cmp;", "cal"),
-    ("hold and samp swapped", "hold_q <= k_store && w_1_2;", "hold_q <= k_decide && w_1_2;", "cal"),
-    ("strobe a tick late", "&& w_4;", "&& (tick_nx == 6'd5);", "cal"),
-    ("decision a cycle early", "DECIDE_CYC = 5'd31", "DECIDE_CYC = 5'd30", "cal"),
-    ("p1_in opens a tick early", "(tick_nx <= 6'd38)", "(tick_nx <= 6'd37)", "nocal"),
-    ("clr request never cleared", "assign pend_nx = (last && (k_start || k_reset)) ? 1'b0 : req;",
-     "assign pend_nx = req && !(last && st_nx == S_RSTC);", "clr"),
-    ("no event clock at tick 37", "(tick == 6'd37) || ", "", "nocal"),
-]
-
-
-@pytest.mark.parametrize("name,old,new,scenario", SLIPS, ids=[s[0] for s in SLIPS])
-def test_bench_catches_slip(tmp_path, name, old, new, scenario):
-    text = (ROOT / "rtl/ullint_ctrl.sv").read_text()
-    assert text.count(old) == 1, f"slip '{name}' no longer applies"
-    slipped = tmp_path / "ullint_ctrl.sv"
-    slipped.write_text(text.replace(old, new))
-    image = iverilog(tmp_path / "slip.vvp", RTL[:2] + [slipped, TB])
-    rc, out = vvp(image, f"+scenario={scenario}", "+vos_uv=3100")
-    assert figures(out)["failures"] > 0, name
-
-
-def test_output_forced_in_reset_matters(tmp_path):
-    """Without the outputs' direct reset from rst_n, p1 is unknown before the first edge."""
-    text = (ROOT / "rtl/ullint_ctrl.sv").read_text()
-    old = "assign p1 = !rst_n | p1_q;"
-    assert text.count(old) == 1
-    slipped = tmp_path / "ullint_ctrl.sv"
-    slipped.write_text(text.replace(old, "assign p1 = p1_q;"))
-    image = iverilog(tmp_path / "slip.vvp", RTL[:2] + [slipped, TB])
-    rc, out = vvp(image, "+scenario=reset")
-    assert figures(out)["unknown_outputs"] > 0
-
-
-@pytest.mark.parametrize("args", [
-    [],                                      # no scenario
-    ["+scenario=cal"],                       # no offset
-    ["+scenario=cal", "+vos_uv=abc"],        # unreadable offset
-    ["+scenario=calibrate", "+vos_uv=100"],  # unknown scenario
-])
-def test_bench_rejects_missing_or_garbled_plusargs(tb_rtl, args):
-    rc, out = vvp(tb_rtl, *args)
-    assert rc != 0 and "END" not in out
+@pytest.mark.parametrize("case", logic.CASES + [logic.RESET], ids=lambda c: c.name)
+def test_gate_netlist_bench(bench_gates, case):
+    """The synthesised netlist (kit cells, clock gates included) passes every case of the logic
+    bench and its reset test, with the cases' known answers."""
+    counts, report = logic.tally(case, logic.run(bench_gates, case.args))
+    assert counts["failures"] == 0 and counts["unknown_outputs"] == 0, report
+    assert counts["checks"] > (8000 if "+cal_en=1" in case.args else 480)
 
 
 def test_make_fails_on_missing_source(tmp_path):

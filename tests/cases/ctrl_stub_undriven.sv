@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
-// Test input for tests/test_ctrl.py: a stand-in for ullint_ctrl whose outputs hold the reset
-// values, except p2, which nothing drives. The reset test of tests/ctrl_tb.sv must count p2 as
+// Test input for tests/test_logic.py: a stand-in for ullint_ctrl whose outputs hold the reset
+// values, except p2, which nothing drives. The reset test of model/logic_tb.sv must count p2 as
 // an unknown output and fail.
 module ullint_ctrl (
     input  logic       clk, rst_n, cal_en, clr, cmp,

@@ -54,7 +54,7 @@ yet), so ullint is not signed off.
 | function_tt, function (gain ratio) | 0.98..1.02 | 0.99975 / 0.99984 / 0.99981 | bench `function`, core extracted, RTL in d_cosim |
 | offset_cal (model) | <= 1.5 mV | - | open: the model is not built |
 | model_match | <= 2 % | - | open: the model is not built |
-| logic_bench, logic_reset | 0 | - | open: the logic command bench is not built |
+| logic_bench, logic_reset | 0 | 0 failures in 231139 checks, 0 unknown outputs | bench `logic` (meas/logic.py: the RTL inside the real-number model in Icarus, 30 cases and the reset test), `signoff sim --corner tt` once outside CI, 2026-12-25 |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | - | open: the flow script is not built |
 | power_stretch (stretch) | <= 12 uW | 7.55 uW | as power |
 | noise (stretch, an estimate from .noise and kT/C) | <= 120 uV | 125.9 uV: missed | bench `noise`, core extracted |
@@ -116,7 +116,7 @@ architecture not met, and parts of the specification not built yet), which CI pr
 are the specification's, in signoff/*.limits.toml (locked copies, unchanged); the other files in
 signoff/ add the cells, their layouts, the benches, the project's own rows and the planted faults
 (tests/faults/: a trim DAC wiring slip caught by offset_dc_dnl_nominal, a layout slip in ota_cfc
-caught by LVS).
+caught by LVS, the offset search's comparator sense reversed, caught by logic_bench).
 
 ## Files
 
@@ -128,6 +128,7 @@ caught by LVS).
 | rtl/ | ullint_ctrl (sequencer and offset search), its clock cells, its timing table (ctrl_timing.py), the synthesis script and the kit-cell netlist generator |
 | benches/ | ngspice decks, one a bench; figure names are the locked limits'; controls.py (the control sources of settle, droop and bias_restore, from the timing table); crossings.sh |
 | meas/ | measurement code (Python) where a deck can't do it: power, offset_dc, noise, the demo plot |
-| tests/ | pytest: measurement code and the controller (Icarus benches, reset test); inputs in tests/cases/; planted faults in tests/faults/ |
+| model/ | the real-number model (ullint_model, with the controller inside), its runs, and the logic bench (logic_tb, run by meas/logic.py) |
+| tests/ | pytest: measurement code, the logic bench and the controller (kit-cell netlist, builds); inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the open items; design.toml (design runs only, never in CI) |
 | docs/ | notes.md (design failures, attempts, the crossings table, run times), review.md (review table), plots |

@@ -345,8 +345,8 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   fails), the generator (p2's corners for one normal cycle, no p2 in a store cycle, calibration
   mode's p2_cm and p1_in, settle's rst_int and droop's p2 equal to the hand-written PWL they
   replace, every control of the three benches against the table in every tick, a generated file read
-  by ngspice, a wrong kind, control or deck failing). tests/ctrl_tb.sv keeps its own expectations,
-  written apart from the design, as before.
+  by ngspice, a wrong kind, control or deck failing). The logic bench (model/logic_tb.sv) reads the
+  table's windows from a header that meas/logic.py writes from it at each build (below).
 - The hand-written copies had drifted by 2 ns: a PULSE source (the bias enables and p1 in
   integrator_fixture.spice and bias_restore.sp; vout_valid; settle's p2, p2_cm and p1_in) falls 2 ns
   after its tick's start (its width counts from the end of the rise), a PWL source (rst_int; droop's
@@ -386,6 +386,250 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   that copy) 9518 time points and 29613 iterations against 9514 and 29656; in the signoff runs droop
   took 51.6 s of analysis at 105 C before and after, 51.2 and 54.1 s at 1.62 V, and bias_restore 21 s
   of wall time both times.
+
+### Logic bench (model/logic_tb.sv, meas/logic.py)
+- Coverage: the controller's RTL inside the real-number model (model/ullint_model.sv instantiates
+  ullint_ctrl) in Icarus. In the middle of every tick 18 outputs (switches, bias enables, strobe,
+  vout_valid, trim, done) are compared with the timing table's windows (a header that meas/logic.py
+  writes from rtl/ctrl_timing.py at each build, never committed), the code after each decision of
+  the search done on the offset alone (the model's offset_at(code) and comparator: a trial is
+  cleared when 30 Cs/Ci offset_at(code) exceeds vos_cmp), and done from cycle 195; at the end the
+  final code, done and done's cycle; vout must be a number while vout_valid is high. 30 cases,
+  each with its known answer beside it in meas/logic.py (judged there as two more checks): offsets
+  of both signs; 10 uV above and below the flip level of each bit; +-20 mV (ends at 0 and 63); trim
+  steps of 0.6 and 0.45 mV; comparator offsets of +3 and -6 mV, which move the last decision (26
+  where 25 without, 45 where 46); rst_n low in cycle 100, then a fresh search on another offset;
+  clr in each kind of cycle (start, reset, store, integrate, decide: no cycle changes; final reset,
+  normal: the next cycle is a biased reset; tick 39: the next cycle itself); cal_en = 0 with and
+  without clr. The reset test counts unknown outputs from 1 ns with rst_n low since time 0 (no
+  event), through reset and 20 cycles, mid-tick and 1 ns after each rising edge; unknown_outputs
+  sums it and every case.
+- It replaces tests/ctrl_tb.sv (a behavioural integrator around the bare controller): each of its
+  checks is here, with the model's comparator and trim levels in the loop, so keeping both would be
+  a duplicate. tests/test_ctrl.py runs this bench on the synthesised kit-cell netlist (a module
+  named ullint_ctrl, in place of the RTL); tests/test_logic.py the command, its reader and slips.
+- Figures: `signoff sim signoff/ullint.toml logic --corner tt --out build/logic-sim` (2026-12-25,
+  RTL in the model, Icarus 13): failures = 0, checks = 231139, unknown_outputs = 0; logic_bench and
+  logic_reset met. The kit-cell netlist passes every case and the reset test (tests/test_ctrl.py).
+  No controller bug found. Run time: 13 s on one core (0.5 s a calibration case), 20 s through
+  signoff sim; the kit-cell runs about 15 s.
+- Planted fault tests/faults/ctrl_cmp_polarity.patch (the search keeps a bit when cmp = 1): on a
+  patched copy the command gives 189888 failures (every calibration ends at 0 or 63).
+  `signoff run --only faults` was started and stopped: it first runs every row of the
+  configuration on a clean copy (the transient benches at every corner), about a whole sign-off run.
+- vvp crashed (segmentation fault, no output) when an automatic task called from another passed
+  elements of module-level arrays as output arguments. Fix: local variables, copied after the
+  call. Icarus 13 has no unpacked array parameters (the generated table is a function instead).
+
+## Crossings
+- droop missed at ff, 1.62 V, 105 C: 3.36 mV (limit 1). Traced: in the bench's cycle with no transfer,
+  p2_cm's edge moved Cs's left plate by 0.6 V while its right plate floated (p1 and p2 open), so the
+  right plate sat at 1.4 V, 0.22 V from the open S3's pfet gate (vdd = 1.62 V), and leaked about 7 nA
+  into the summing node (vout fell 3 mV during the bias-on phase while sum held). The controller never
+  makes that sequence: its only cycle with the bias on and no transfer is the store cycle, whose
+  input is shorted inside (p1_in off, p2_cm on). Fix: the droop deck's cycles with no transfer follow
+  the store cycle; 0.32 mV there. Kept as the project's row droop_ff_1v62.
+- droop at -40 C printed 0.023 mV, which signoff refused as a possibly missing unit prefix; right
+  (leakage falls about 1000-fold from 105 C): the bench lists droop_mv in as_printed.
+
+### ullint_ctrl
+- Too many flip-flops: Yosys recoded the 3-bit cycle state one-hot (40 flip-flops). Fix: synth -nofsm:
+  37, of which 9 on the free-running clock (budget 20); 14 on an event clock that runs at the 9 edges
+  a sample where an output can change; 14 search registers on a clock that stops at done.
+- The clock-gate cell was not found: read_slang does not define SYNTHESIS, and the kit cell needs
+  read_liberty -lib first. Fix: both in rtl/synth.tcl.
+- Unknown outputs at time 0: with rst_n low from time 0 and no event (as d_cosim's inputs start),
+  the edge-triggered reset never fired. Fix: the outputs take their reset values from rst_n directly.
+- Wrong flip-flop states in ngspice: at its default step control (trtol 7, chgtol 1e-14) the kit
+  flip-flops of the gate netlist skipped counts and flipped on the wrong edge (a 5-cell counter gave
+  26 wrong states in 100 cycles). Fix for the gate-level check (make rtl-gates-check): chgtol 1e-15,
+  trtol 1 (0 of 2880 outputs wrong, 1.027 uW at tt); it costs about 5.5 minutes a sample. The power
+  bench's logic run uses a cheaper fix (below, power bench).
+- A 2 ns edge at the flip-flops' clock pins is past the kit's limit. Fix: one kit clkbuf_2 at the
+  clock root (rtl/ullint_clkbuf.sv).
+
+### Power bench (meas/power.py)
+- The power row was not valid: at ngspice's default step control the kit-cell controller left its
+  sequence (p2 never closed in the averaged window). Traced on the controller alone (kit cells, an
+  inv_1 on each loaded output, tt, rst_n released at 0.6 us, 22.5 us): the tick counter missed the
+  count at the edge from tick 11 to 12 of cycle 0 (three bits change). The first step after the clock
+  source's ramp breakpoint was 0.58 ns, the next 1.15 ns; in the first, with the clock root clk_r still
+  at 0 V, tick_0's dfstp_1 (and tick_1's) went to its other state: slave node a_1032_413 1.80 -> 0.10 V,
+  master node a_476_47 1.79 -> 0.04 V; the second step carried clk_r from 0 to 1.67 V and the flip-flops'
+  own clock inverters through their whole transition, and loaded that state. Cause: the default
+  truncation control never shortens these steps, since the cells' internal nodes hold a few fC, below
+  chgtol (10 fC), and trtol 7 relaxes the bound further; only breakpoints set the step. In between, the
+  trapezoidal rule rings on the stiff internal nodes (the supply current alternates +-11 uA from step
+  to step in the quiet part of each period).
+- Tried on that run (decks of the logic run made by hand, ngspice -b, one thread; wrong levels or
+  counts against the timing table to the end of cycle 0 / analysis time): default 34 / 104 s; method gear 113 / 175 s; xmu 0.2 38 / 91 s; trtol 1 34 / 217 s; chgtol
+  1e-15 95 / 315 s; chgtol 1e-15 with trtol 3 34 / 292 s; reltol 1e-4 34 / 272 s; chgtol 1e-15 with trtol
+  1 (the gate check's control) 0 / 504 s, with gear 0 / 535 s; a largest step of 5 ns 0 / 176 s; one
+  extra breakpoint 0.1 ns into each rising ramp (a short first step, long steps through the
+  transition) 153 / 105 s; breakpoints every 0.6 ns from 0.8 ns before to 0.6 ns after each rising ramp
+  0 / 103 s; every 50 ps over both edges 0 / 587 s (after each breakpoint ngspice starts again at a
+  tenth of the interval, so a dense grid costs about four points an interval).
+- Fix: the logic run keeps the default tolerances and a source that drives only a resistor puts
+  breakpoints every 0.5 ns from 0.5 ns before to 0.5 ns after each clock ramp, rising and falling. The
+  longest step inside an edge is then 0.256 ns (the tt run below); 0 wrong levels of the 18 outputs in
+  the middle of every tick from before the reset release to the end of the first normal sample
+  (cycles 0, 1 and 2), at tt and at ff.
+- The bench is one command (meas/power.py), two ngspice processes at once, one thread each: the analog
+  level with the controller in d_cosim over 14 samples (I_analog averaged over cycles 4 to 13, ten
+  samples), and the controller's kit-cell netlist alone over 62 us (I_logic averaged over cycle 2).
+  Run time (meas/power.py's timing.txt; logic and analog run at once): at tt (signoff sim --corner
+  tt, the machine otherwise idle) analog 0.87 min, logic 7.56 min, so 7.6 min wall and 8.4 min CPU for
+  the bench; in `signoff run --only spec --items 'power*'` at tt, with three other ngspice runs on the
+  machine, logic 9.0 min; at ff (make power-ff) analog 0.89 min, logic 6.73 min.
+- Figures (signoff sim signoff/ullint.toml power, 2026-12-25; ota_cfc from its extracted layout,
+  ddsb_bias, trim_dac, tgate, sa_comp and the kit inverters from their schematics, the controller as
+  the kit's cell netlists without wiring): at tt power_uw 7.52 uW (analog 6.45, logic 1.07), p2_us 1.50,
+  bias_us 2.50, rst_us 0, p1_us 16.0; the same in `signoff run signoff/ullint.toml --only spec --items
+  'power*'` (rows power, power_sequence_p2, power_sequence_bias met at tt). At ff (make power-ff,
+  signoff sim --corner ff, same netlists): power_uw 9.42 uW (analog 7.63, logic 1.79), p2_us 1.50,
+  bias_us 2.50, 0 wrong levels; the power rows are set at tt only, so this figure gates nothing.
+- The logic current at the default tolerances is a little high: the same logic deck with chgtol
+  1e-15, trtol 1 and no breakpoints (17.7 min on one core at tt, 0 wrong levels) gives 1.020 uW over
+  the same sample against the bench's 1.072 uW (+5%, +0.05 uW on power_uw). Over cycle 0 of the 22.5 us
+  runs the breakpoint variants read 0.98 to 1.05 uW against 0.998 uW (tight control, trapezoidal) and
+  0.991 uW (tight control, gear): the trapezoidal rule's ringing in the supply current moves the
+  average by a few percent. Gear with the same breakpoints read 1.017 uW (+2%) at 9% more time; not
+  taken, as the error is small beside the margin and on the high side.
+
+### integrator and channel
+- Settling missed at ss (1082 ns against 1000): the transfer switches' Ron (16 kohm each at ss,
+  -40 C, 1.62 V) in series with Cs added 32 ns to the settling time constant, and the bench began
+  with the trim DAC's held gate line still 110 mV low. Fix: S2 and S3 are two tgates each
+  (16 ns); the settle bench runs four reset cycles first, as the channel always does after power-up.
+  Settle then 855 / 909 / 861 ns at tt / ss / ff (signoff sim, schematic).
+- Calibration chose code 30 where 31 or 32 was best (residual 0.76 mV at tt, nominal): hold and samp
+  opened at the same clock edge as p2, so S3's charge injection reached vsamp (taken in a transfer
+  cycle) but never vhold (taken in a store cycle with no transfer). Fix: hold and samp open at tick 3,
+  a tick before p2, as the timing table says; the controller's event clock now also runs at that
+  edge. Calibrate at tt then gives code 32 and a residual of 0.10 mV.
+- The trim DAC's held gate line needs about four on-phases after power-up. With cal_en = 0 the first
+  transfers after reset release therefore see a trim level a little off; with cal_en = 1 the search
+  starts long after. Left as it is; stated in the datasheet to come.
+
+- vout is not held while the bias is off: in the calibrate run at tt (schematic, waveform of
+  build/demo) it falls from about 0.8 V to about 0.4 V over the off-phase and is restored at each bias
+  on; the summing node follows through Ci, so Ci's charge is kept (droop row met, 0.08-0.14 mV). The
+  output is therefore valid only while vout_valid is high (SR-3), which the datasheet must say. Not
+  changed; the cause (which device discharges the output with the bias off) is not yet traced.
+
+### Benches
+- In ngspice's control language `>` and `<` redirect output, so `let x = a > b` cut the line and
+  the settle deck failed with "RHS invalid". Fix: `gt` and `lt`.
+- The bias rails' restore was first judged with vcn and vcp as well: these are not switched but held
+  by 1 pF each, and drift a few mV over a sample, which made restore_ns read 1.4-1.9 us while every
+  tail current was within 0.7% at 400 ns. Fix: restore_ns is judged on the switched rails (vbn,
+  vbp); the DAC's held gate line is printed apart as dac_line_ns.
+- noise: the first estimate referred the op-amp's output noise to the input by Ci/Cs (448 uV). The
+  charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
+  node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
+
+### Timing table (rtl/ctrl_timing.py)
+- Where it lives: the controller's timing is written once, in rtl/ctrl_timing.py: TABLE gives the
+  ticks in which each switch, bias and valid output is high in each kind of cycle (off, that is rst_n
+  low; start, reset, store, integrate, decide, normal), CAL_MODE calibration mode's p2_cm and p1_in;
+  cycle_kind and expected_outputs add the controller's order of cycles, the trim code and done. The
+  RTL is held to it by tests/test_ctrl.py (the d_cosim model, a whole calibration and two normal
+  cycles, every output in the middle of every tick); rtl/gates_check.py and meas/power.py check the
+  kit-cell controller against the same expected_outputs. benches/controls.py writes the control
+  sources of settle, droop and bias_restore (build/benches/BENCH_controls.spice, `make controls`,
+  part of `make build`, never committed) from each deck's `* cycles:` and `* controls:` lines: a PWL
+  source a control, 0 V at time 0, each change at its tick's start with a 2 ns edge, through 1 kohm.
+  A deck that names an unknown kind or control, or runs past its cycles, stops the build; a missing
+  file stops signoff. tests/test_controls.py checks the table (known levels; a garbled table
+  fails), the generator (p2's corners for one normal cycle, no p2 in a store cycle, calibration
+  mode's p2_cm and p1_in, settle's rst_int and droop's p2 equal to the hand-written PWL they
+  replace, every control of the three benches against the table in every tick, a generated file read
+  by ngspice, a wrong kind, control or deck failing). The logic bench (model/logic_tb.sv) reads the
+  table's windows from a header that meas/logic.py writes from it at each build (below).
+- The hand-written copies had drifted by 2 ns: a PULSE source (the bias enables and p1 in
+  integrator_fixture.spice and bias_restore.sp; vout_valid; settle's p2, p2_cm and p1_in) falls 2 ns
+  after its tick's start (its width counts from the end of the rise), a PWL source (rst_int; droop's
+  p2, p2_cm and p1_in) at it. So at tick 5 the bias and vout_valid went off 2 ns after rst_int
+  opened (in droop also after p2_cm); the controller changes all of them at one clock edge, as its
+  d_cosim model drives the channel benches. Now every edge starts at its tick. Two other changes follow the table: droop's
+  calibration-mode cycles hold p2_cm from tick 0 (it was from tick 1) and the normal-mode store cycle
+  after one opens it in tick 0, as the controller does after its last search cycle; vout_valid is
+  high in ticks 2..4 of the first cycle too (a reset cycle, not the bias-start cycle).
+- Figures before (commit 9f6354b) and after, `signoff sim signoff/ullint.toml settle|droop` and
+  `signoff sim signoff/ddsb_bias.toml bias_restore`, --corner tt, 2026-12-25; ota_cfc and ddsb_bias
+  extracted, the other cells schematic; droop at 105 C, and at 105 C and 1.62 V for droop_ff_1v62:
+
+  | figure | before | after |
+  |---|---|---|
+  | settle: settle_ns, settle_ch_ns | 742.880, 1212.82 | 742.879, 1212.89 |
+  | settle: ns_err_mv, restore_ns, kick_mv | 0.367, 301.71, 10.746 | 0.372, 300.97, 10.746 |
+  | settle: dac_line_ns, dac_drop_mv | 1264.81, 73.436 | 1264.81, 73.440 |
+  | droop 105 C: droop_mv, droop_ch_mv, off_fall_mv | 0.078790, 0.013398, 33.6532 | 0.078786, 0.081261, 33.6508 |
+  | droop 105 C, 1.62 V: the same | 0.170353, 0.016972, 51.7932 | 0.170311, 0.060227, 51.7365 |
+  | bias_restore: restore_ns (vbn, vbp) | 235.313 (117.313, 235.313) | 235.313 (117.313, 235.313) |
+
+  Traced with ngspice on signoff's run.sp of the new decks, sources swapped back by hand: with the
+  old sources, settle gives the old figures to the last digit and droop within 3.2 uV, so the decks'
+  rearrangement changes nothing; settle without vout_valid in cycle 0 gives the new figures, and so
+  does droop with the old p2_cm. The differences come from the 2 ns. droop_ch_mv, the channel case's
+  next-stage samples, hangs on the order of bias-off, vout_valid-off and p2_cm-off at tick 5: 0.0134
+  mV with the bias and vout_valid 2 ns late (the old decks), 0.0056 with only the bias late, 0.0813
+  with all at once; it stays far below the 1 mV of the row, but its value below 0.1 mV means little.
+  Every vout level in droop moved by -0.29 mV at 105 C (-0.18 mV at 1.62 V; settle -0.14 mV): the
+  charge that Ci keeps at the end of a reset cycle depends on whether the op-amp goes off with
+  rst_int's opening or 2 ns after (with only the bias 2 ns late, the old levels come back).
+  droop_mv, a difference of two levels, moved by 4 nV at 105 C and 42 nV at 1.62 V.
+- Simulation cost is unchanged (ngspice's own counts, rusage, on copies of signoff's run.sp, tt, one
+  thread, before and after run side by side): settle 12771 time points and 38163 iterations against
+  12773 and 38226 before (72 s against 78 s of analysis); droop at 105 C (the transient run twice in
+  that copy) 9518 time points and 29613 iterations against 9514 and 29656; in the signoff runs droop
+  took 51.6 s of analysis at 105 C before and after, 51.2 and 54.1 s at 1.62 V, and bias_restore 21 s
+  of wall time both times.
+
+### Logic bench (model/logic_tb.sv, meas/logic.py)
+- What it is: the controller's RTL inside the real-number model (model/ullint_model.sv, which
+  instantiates ullint_ctrl) in Icarus, one self-checking bench. In the middle of every tick it
+  compares 18 outputs (the ten switch and bias outputs, vout_valid, trim, done) with their expected
+  levels: the timing table's windows by cycle kind and mode (the header ctrl_timing.svh, generated
+  from rtl/ctrl_timing.py into the build folder, never committed), the trim code after each decision
+  of the search done on the offset alone, and done from cycle 195. The search's reference uses the
+  model's own offset at each code and its comparator: a trial is cleared when the ramp of 30
+  transfers, 30 Cs/Ci offset_at(code), exceeds vos_cmp. At the end it checks the final code against
+  the largest code whose trial the comparator keeps, done, and done's cycle (195; never with
+  cal_en = 0). vout must be a number whenever vout_valid is high.
+- Cases (meas/logic.py, each with its known answer worked out beside it; meas/logic.py judges the
+  final code and done's cycle against it as two more checks a case): offsets on both sides of zero
+  (+3.1 mV: 25, -7.7 mV: 46); 10 uV above and below the level where each bit's decision flips (bits
+  5 to 0 at codes 32, 16, 40, 20, 42, 21); beyond the trim range (+-20 mV: 0 and 63); trim steps of
+  0.6 and 0.45 mV (26 and 48); comparator offsets of +3 mV and -6 mV, which move the last decisions
+  (26 where it is 25 without; 45 where 46); rst_n low in tick 17 of cycle 100, then a fresh search
+  on another offset; clr in a start, reset, store, integrate and decide cycle (no cycle changes), in
+  the final reset and in normal cycles (the next cycle is a biased reset), in tick 39 (seen at the
+  edge that starts the next cycle); cal_en = 0, with clr in the start cycle, the biased reset and a
+  normal cycle. The reset test holds rst_n low from time 0 with no event and counts every unknown
+  output at 1 ns, through reset and 20 cycles after release, in the middle of each tick and 1 ns
+  after each rising edge. unknown_outputs sums the reset test and every case.
+- It replaces tests/ctrl_tb.sv (a behavioural integrator around the bare controller): every check
+  that bench made is here, with the model's comparator and trim levels in the loop, so both would be
+  duplicates. tests/test_ctrl.py runs the same bench with the synthesised kit-cell netlist
+  (ullint_ctrl_syn.v, a module named ullint_ctrl) in place of the RTL, every case and the reset test;
+  tests/test_logic.py runs the command on the RTL, the reader, and the slips it must catch.
+- Figures: `signoff sim signoff/ullint.toml logic --corner tt --out build/logic-sim` (2026-12-25, RTL
+  in the model, Icarus 13): failures = 0, checks = 231139, unknown_outputs = 0 over 30 cases and
+  the reset test; rows logic_bench and logic_reset met. The kit-cell netlist: every case and the
+  reset test pass with 0 failures and 0 unknown outputs (pytest tests/test_ctrl.py). It found no
+  controller bug: each case's final code and every tick agreed with the table and the known answers.
+- Run time: about 13 s wall on one core for the command (0.5 s a calibration case), 20 s through
+  `signoff sim`; the gate-level runs of every case about 15 s. The planted fault
+  (tests/faults/ctrl_cmp_polarity.patch, the search's comparator sense reversed) applied to a copy
+  of the project gives 189888 failures in the same checks (every calibration case ends at 0 or
+  63); `signoff run --only faults` was not completed: it begins with a clean run of every row of the
+  configuration (transient benches at every corner), close to a whole sign-off run, and was
+  stopped.
+- Failures met while building it: vvp crashed (segmentation fault, no output) when an automatic task
+  called from another passed elements of module-level arrays as output arguments; fix: local
+  variables, copied into the arrays after the call. Icarus 13 has no unpacked array parameters
+  (the generated table is a function of kind, mode and output instead), and `until` is a keyword.
 
 ## Crossings
 
