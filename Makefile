@@ -6,6 +6,7 @@
 #   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
 #   make power-ff   the power bench once at the fast corner (outside CI; the power rows are set at tt)
 #   make flow       the controller through the stock OpenROAD flow to a routed block, timed (build/flow)
+#   make plots      the datasheet's settling and gain curves at tt, ss and ff (docs/plots.md)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -14,7 +15,7 @@ JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: build netlists rtl controls check demo pytest signoff clean crossings power-ff flow
+.PHONY: build netlists rtl controls check demo pytest signoff clean crossings power-ff flow plots
 build: netlists rtl layout controls
 
 netlists: $(NETLISTS)
@@ -51,6 +52,19 @@ demo: build
 
 crossings: build
 	bash benches/crossings.sh $(JOBS)
+
+# the datasheet's curves: the settle and gain benches at each corner, one bench at one corner a
+# signoff sim (three at once, each folder emptied by signoff first), then meas/plots.py draws them
+PLOT_RUNS := $(foreach b,settle gain,$(foreach c,tt ss ff,build/plots/$(b)-$(c).run))
+plots: build
+	$(MAKE) -j 3 $(PLOT_RUNS)
+	python3 -m meas.plots build/plots docs
+build/plots/%.run: FORCE
+	@mkdir -p build/plots
+	signoff sim signoff/ullint.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 1 \
+	  --out build/plots/$* > build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+	@tail -n 3 build/plots/$*.log
+FORCE:
 
 # bench power (meas/power.py) needs build/ctrl (make rtl) and the cells' netlists; two ngspice at once
 power-ff: build

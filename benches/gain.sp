@@ -11,6 +11,8 @@
 * generator's (i_bias_ua, iref excluded), all at vout = 0.8 V. The input pairs' currents (DR-1) are
 * device probes, which an extracted netlist renumbers: bench gain_pairs (signoff/design.toml) prints
 * them on the schematic.
+* Writes gain_curve.txt in its run folder for `make plots` (meas/plots.py): vset and the gain in dB at
+* each point, as judged (0 for a failed point).
 .include gain_fixture.spice
 
 .control
@@ -25,6 +27,7 @@ let vbn_v = 0
 let vbp_v = 0
 let vcn_v = 0
 let vcp_v = 0
+echo "vset_v gain_db" > gain_curve.txt
 while const.k < 13
   let const.vset = 0.5 + 0.05*const.k
   let shift = const.vset - 0.8
@@ -41,6 +44,8 @@ while const.k < 13
   if gg < gm
     let const.gmin = gg
   end
+  let vs = const.vset
+  echo "$&vs $&gg" >> gain_curve.txt
   let kk = const.k
   if kk = 6
     let const.i_o = -i(vsupo)*1e6

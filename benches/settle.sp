@@ -23,6 +23,9 @@
 * dac_line_ns: from the bias-on edge to the last time the trim DAC's held gate line lies outside
 * +-0.5 mV of its value 5 ns before p2 opens (0.5 mV there is 1.4% of a unit's current);
 * dac_drop_mv: how far the line lies below that value at the end of the off-phase.
+* Writes settle_wave.txt in its run folder for `make plots` (meas/plots.py): the row case's vout from
+* 10 ns before each bias-on edge to 2.1 us after it, the simulator's own time points, with the time from
+* the edge (tb).
 .include integrator_fixture.spice
 .include ../build/benches/settle_controls.spice
 .param vcmv=0.8
@@ -113,5 +116,17 @@ print restore_ns
 print kick_mv
 print dac_line_ns
 print dac_drop_mv
+* write the row case's vout around each step, both steps into one file
+set tranplot = $curplot
+unset appendwrite
+foreach t0 80e-6 100e-6
+  setplot $tranplot
+  let cut-tstart = $t0 - 10e-9
+  let cut-tstop = $t0 + 2.1e-6
+  cutout v(vout)
+  let tb = time - $t0
+  wrdata settle_wave.txt tb v(vout)
+  set appendwrite
+end
 .endc
 .end

@@ -328,6 +328,16 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
 - noise: the first estimate referred the op-amp's output noise to the input by Ci/Cs (448 uV). The
   charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
   node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
+- The settle deck's wave for `make plots` (settle_wave.txt, written after its prints) first ended at
+  1.993 us after the edge, short of the final value's time (1.995 us): ngspice's cutout keeps only the
+  points before the first one past its end, and they lie up to 10 ns apart. Fix: the window runs to
+  2.1 us. Both decks' run.log at tt are the same line for line before and after their writes (signoff
+  sim settle and gain, 2026-12-25, core extracted).
+- The settle deck at tt: after the slew, the rising step's vout alternates by up to 1.3 mV from one
+  10 ns time point to the next (700-760 ns after bias on), and settle_ns (742.9 ns) is the last such
+  point out of the band. Cause: the trapezoidal rule's ringing; the same run with method = gear (a copy
+  of signoff's run.sp, by hand) shows a smooth 1.6 mV overshoot and gives settle_ns 745.0 ns. Not
+  changed: the bench's figure moves by 2 ns, far inside the 1000 ns limit.
 
 ### Timing table (rtl/ctrl_timing.py)
 - Where it lives: the controller's timing is written once, in rtl/ctrl_timing.py: TABLE gives the
@@ -487,6 +497,9 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   After the layout rule became one pattern rule, once more (commit 3cdc27e): 17 m 42 s wall,
   7814 s user + 83 s system = 132 min of CPU, green, every figure as in the run of 01be10e. On
   a 2-core machine about 65-70 minutes are to be expected (CPU time over 2), past the 30-minute aim.
+- `make plots` (settle and gain at tt, ss and ff, three runs at once, core extracted; 2026-12-25,
+  machine shared): 1 m 38 s wall, 281 s of CPU. `make demo` (calibrate at tt, core extracted): 13 m 54 s
+  wall, 822 s of CPU.
 
 ## Rows and budgets not met
 
