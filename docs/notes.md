@@ -344,6 +344,16 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
 - noise: the first estimate referred the op-amp's output noise to the input by Ci/Cs (448 uV). The
   charge that Cs leaves with when p2 opens is Cs times the summing node's noise, so the summing
   node's noise is already input-referred. Fix: .noise on v(sum): 125.6 uV at tt (stretch 120, missed).
+- The settle deck's wave for `make plots` (settle_wave.txt, written after its prints) first ended at
+  1.993 us after the edge, short of the final value's time (1.995 us): ngspice's cutout keeps only the
+  points before the first one past its end, and they lie up to 10 ns apart. Fix: the window runs to
+  2.1 us. Both decks' run.log at tt are the same line for line before and after their writes (signoff
+  sim settle and gain, 2026-12-25, core extracted).
+- The settle deck at tt: after the slew, the rising step's vout alternates by up to 1.3 mV from one
+  10 ns time point to the next (700-760 ns after bias on), and settle_ns (742.9 ns) is the last such
+  point out of the band. Cause: the trapezoidal rule's ringing; the same run with method = gear (a copy
+  of signoff's run.sp, by hand) shows a smooth 1.6 mV overshoot and gives settle_ns 745.0 ns. Not
+  changed: the bench's figure moves by 2 ns, far inside the 1000 ns limit.
 
 ### Timing table (rtl/ctrl_timing.py)
 - Where it lives: the controller's timing is written once, in rtl/ctrl_timing.py: TABLE gives the
@@ -804,6 +814,9 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   decisions but changes the sequence of decisions the offset is read from; not tried.
 - Expected effect on CI (estimated from the runs above, CI not rerun): offset_dc's 63 runs about 15 s
   of CPU less each, calibrate's six runs 70-150 s less each: about 25 of the 132 CPU-minutes.
+- `make plots` (settle and gain at tt, ss and ff, three runs at once, core extracted; 2026-12-25,
+  machine shared): 1 m 38 s wall, 281 s of CPU. `make demo` (calibrate at tt, core extracted): 13 m 54 s
+  wall, 822 s of CPU.
 
 ## Rows and budgets not met
 
