@@ -1,12 +1,4 @@
-# ullint: duty-cycled switched-capacitor integrator, sky130.
-#   make build   netlists from the xschem leaves, the controller for d_cosim, the controller's gates, the layouts,
-#                the benches' control sources
-#   make demo    the channel at typical: calibrates, integrates a DC input, prints results, writes a PNG
-#   make check   the test command: build, pytest, signoff run on each configuration, signoff/pending
-#   make crossings  each block's shortest bench at the supply, temperature and passives crossings (outside CI)
-#   make power-ff   the power bench once at the fast corner (outside CI; the power rows are set at tt)
-#   make flow       the controller through the stock OpenROAD flow to a routed block, timed (build/flow)
-#   make plots      the datasheet's settling and gain curves at tt, ss and ff (docs/plots.md)
+# ullint: build, check and runs
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -19,6 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 build: netlists rtl layout controls
 
 netlists: $(NETLISTS)
+# netlist each leaf cell with xschem; an empty netlist fails
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
@@ -26,34 +19,38 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 include rtl/rtl.mk
 
-# the benches' control sources, from the controller's timing table (rtl/ctrl_timing.py) and each
+# write the benches' control sources from the controller's timing table (rtl/ctrl_timing.py) and each
 # deck's own cycles (its '* cycles:' and '* controls:' lines)
 CONTROLLED := settle droop bias_restore
 controls: $(CONTROLLED:%=build/benches/%_controls.spice)
 build/benches/%_controls.spice: benches/%.sp benches/controls.py rtl/ctrl_timing.py
 	python3 benches/controls.py $< $@
 
+# run the tests of the measurement code, the controller and the model
 pytest:
 	python3 -m pytest -q tests
 
-# the drawn blocks alone (kind analog), then the whole channel (kind models)
+# sign off the drawn blocks alone (kind analog), then the whole channel (kind models)
 CONFIGS := signoff/ota_cfc.toml signoff/ddsb_bias.toml signoff/ullint.toml
 signoff: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
+# check: build, test, sign off, then print the open items
 check: build pytest signoff
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 clean:
 	rm -rf build
 
+# run the channel at typical and plot it
 demo: build
 	python3 -m meas.demo
 
+# run the shortest benches at the crossings (outside CI)
 crossings: build
 	bash benches/crossings.sh $(JOBS)
 
-# the datasheet's curves: the settle and gain benches at each corner, one bench at one corner a
+# draw the datasheet's curves: the settle and gain benches at each corner, one bench at one corner a
 # signoff sim (three at once, each folder emptied by signoff first), then meas/plots.py draws them
 PLOT_RUNS := $(foreach b,settle gain,$(foreach c,tt ss ff,build/plots/$(b)-$(c).run))
 plots: build
@@ -66,18 +63,19 @@ build/plots/%.run: FORCE
 	@tail -n 3 build/plots/$*.log
 FORCE:
 
-# bench power (meas/power.py) needs build/ctrl (make rtl) and the cells' netlists; two ngspice at once
+# run the power bench once at the fast corner (outside CI; the power rows are set at tt); it needs
+# build/ctrl (make rtl) and the cells' netlists; two ngspice at once
 power-ff: build
 	signoff sim signoff/ullint.toml power --corner ff -j 1 --out build/power-ff
 
-# the controller's routed block: the stock flow (flow/config.mk, $FLOW_HOME) into build/flow, then
-# timed at the kit's slow and fast corners (meas/flow.py); NUM_CORES threads for OpenROAD, default 3
+# route the controller's block: the stock flow (flow/config.mk, $FLOW_HOME) into build/flow, then
+# time it at the kit's slow and fast corners (meas/flow.py); NUM_CORES threads for OpenROAD, default 3
 flow:
 	python3 -m meas.flow build/flow
 
-# Layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl, each drawn by the shared
-# layout/draw.tcl with Magic and the kit's device procedures) and their plots. Each block deletes only
-# its own .mag and .gds first. Magic exits 0 after a Tcl error, so its log is read too.
+# draw the layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl, each drawn by the
+# shared layout/draw.tcl with Magic and the kit's device procedures) and their plots. Each block deletes
+# only its own .mag and .gds first. Magic exits 0 after a Tcl error, so its log is read too.
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
@@ -91,6 +89,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { cat build/layout_$*.log; echo "magic wrote no $@"; exit 1; }
 	@grep '^$*:' build/layout_$*.log
 
+# plot each layout into docs/
 layout-png: docs/ota_cfc_layout.png docs/ddsb_bias_layout.png
 docs/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

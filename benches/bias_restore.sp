@@ -1,33 +1,6 @@
-* bias_restore: ddsb_bias alone, switched as in ullint, loaded by the gates that it drives there (hand-written deck).
-* The bench holds no other project cell, so that the row is met on ddsb_bias's extracted layout.
-* - supply: a ramp of 0 to vdd in 10 us through 0.5 ohm (power-up); the 1 uA bench reference into
-*   iref from its own supply.
-* - enables as in the integrator (spice/integrator.spice): each from a source with 2 ns edges through
-*   1 kohm into a kit inv_1, then a kit inv_2; bp_b and bn_b are the inv_1 outputs. The enables come
-*   from the controller's timing table (make controls writes build/benches/bias_restore_controls.spice
-*   from the two lines below; tick 500 ns, cycle 20 us, cycle 0 from time 0): cycle 0 with the
-*   controller in reset (bias off) while the supply ramps, then bias on for 2.5 us (ticks 0..4) of
-*   every 20 us, the first bias-on at 20 us.
+* bias_restore: ddsb_bias restoring its rails, alone
 * cycles: off, normal x10
 * controls: bp_en bn_en
-* - loads: kit devices of the sizes that hang on each rail in ullint, gate on the rail, drain and
-*   source held by sources at their on-state levels (ota_cfc with ddsb_bias and trim_dac at code 32,
-*   buffer at vout 0.8 V, schematic operating point at tt: fold_a, fold_b vdd - 0.25 V, tp 1.07 V,
-*   tn 0.19 V, bfa, bfb 0.25 V, mir 0.66 V, out 0.8 V, the DAC's diode dd 0.66 V, the clamps'
-*   sources 0 V), so that each gate's capacitance is its on-state one:
-*     vbn  MTN (nfet 14/1 nf=14), MQSA, MQSB (nfet 2/0.5)
-*     vbp  MTP (pfet lvt 4.2/2 nf=5), MSA, MSB (pfet lvt 23.52/2 nf=28), MF (pfet lvt 2.52/2 nf=3)
-*     vcn  MCNA, MCNB (nfet 4/1)
-*     vcp  MCA, MCB (pfet 8/1 nf=2)
-* Cycles 0..9 (bias-on at 20 + 20 k us); the figures come from the last, cycle 9 (tb = 200 us).
-* restore_ns: from the bias-on edge (the enable source's rising edge) to the last time that vbn or vbp
-*   lies outside +-0.5 mV of its settled level, its value at the bias-off edge (tb + 2.5 us, just
-*   before the enable source falls); the worse rail. restore_vbn_ns, restore_vbp_ns: each rail apart.
-* vbn_v, vbp_v: the settled levels; vcn_v, vcp_v: the static rails at the same instant.
-* vcn_step_mv, vcp_step_mv: |static rail at bias-on of cycle 9 - at bias-on of cycle 8|. restore_ns is
-*   printed only when both are under 0.1 mV (the static rails have settled from power-up); otherwise
-*   the deck says so and prints no restore_ns, so the row cannot be met.
-* No device probes: an extracted layout renumbers its devices.
 
 vsup  vsup 0 pwl(0 0 10u {vdd})
 rsup  vsup vdd 0.5
@@ -70,8 +43,10 @@ xmca  mir vcp fold vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8
 xmcb  out vcp fold vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
 
 .control
+* run ten cycles from the supply ramp
 save v(vbn) v(vbp) v(vcn) v(vcp)
 tran 1n 203u 0 2n
+* read the rails at cycle 9's bias-off edge, the static rails at bias-on of cycles 8 and 9
 let tb = 200e-6
 let tprev = tb - 20e-6
 let toff = tb + 2.5e-6
@@ -85,6 +60,7 @@ meas tran vcn_pre find v(vcn) at=$&tprev
 meas tran vcp_pre find v(vcp) at=$&tprev
 let vcn_step_mv = 1000 * abs(vcn_on - vcn_pre)
 let vcp_step_mv = 1000 * abs(vcp_on - vcp_pre)
+* find the last time each switched rail lies outside +-0.5 mV of its settled level
 let win = (time gt tb) * (time lt toff)
 let outn = win * (abs(v(vbn) - vbn_v) gt 5e-4)
 let outp = win * (abs(v(vbp) - vbp_v) gt 5e-4)
@@ -94,6 +70,7 @@ let restore_ns = restore_vbn_ns
 if restore_vbp_ns gt restore_ns
   let restore_ns = restore_vbp_ns
 end
+* print restore_ns only once the static rails have settled
 print vbn_v vbp_v vcn_v vcp_v
 print vcn_step_mv vcp_step_mv
 print restore_vbn_ns restore_vbp_ns

@@ -1,13 +1,4 @@
-* calibrate: the whole channel (transistors, controller through d_cosim) from a supply ramp with
-* cal_en = 1; the run stops when done rises, then goes on for ten normal cycles with the final code,
-* integrating vin - vcm = 10 mV (during the search S1 is open, so vin does not reach Cs).
-* cal_cycles: (done's rising edge - rst_n's rising edge) / 20 us.
-* trim_code: the code on t5..t0 at done.
-* residual_mv: |input-referred offset at the final code| = |ramp per transfer / (Cs/Ci) - 10 mV|,
-* the ramp taken from vout 5 ns before p2 opens, over the 2nd to the 9th transfers after done.
-* Writes calibrate_wave.txt (vns, the next stage's sample of vout; done; the trim bits) in its run
-* folder for `make demo`'s plot; linearize fills the file to 4.52 ms, past the run's end 200 us after
-* done, with zeros.
+* calibrate: the offset search of the whole channel
 .include channel_fixture.spice
 .param vcmv=0.8 vdc=0.01 calv={vdd}
 .param trst=15.1u
@@ -22,9 +13,10 @@ vin   vin_s 0 {vcmv+vdc}
 
 .control
 save v(vout) v(vns) v(xdut.p2) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-* at most 225 cycles after reset release, then stop at done
+* run at most 225 cycles after reset release, stopping at done
 stop when v(done) > $&vth
 tran 200n 4.52m
+* count the cycles to done and read the trim code
 let tdone = time[length(time) - 1]
 let cal_cycles = (tdone - trst) / 20e-6
 let trim_code = 0
@@ -36,10 +28,12 @@ foreach bit t0 t1 t2 t3 t4 t5
   end
   let k = 2 * k
 end
+* run on 200 us with the final code
 delete all
 let tres = tdone + 200e-6
 stop when time > $&tres
 resume
+* take the ramp per transfer over the 2nd to the 9th transfers after done
 meas tran tfa when v(xdut.p2)=$&vth fall=2 td=$&tdone
 meas tran tfb when v(xdut.p2)=$&vth fall=9 td=$&tdone
 let ta = tfa - 5n
@@ -54,6 +48,7 @@ print trim_code
 print residual_mv
 print residual_signed_mv
 print step_mv
+* write the wave for make demo
 linearize v(vns) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 wrdata calibrate_wave.txt v(vns) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc

@@ -1,12 +1,4 @@
-* channel_fixture: what the whole-channel benches (function, calibrate) share. The deck that includes
-* it gives vin (with the source vin_s behind rin) and the parameters vcmv (vcm level), calv (cal_en
-* level) and trst (rst_n's rising edge).
-* - the channel ullint (transistors, controller through d_cosim), from a supply ramp of 0 to vdd in
-*   10 us through 0.5 ohm;
-* - vcm through 1 kohm; the 1 uA bench reference into iref from its own supply (no power figure);
-* - the 2 MHz clock with 2 ns edges from 12 us, and rst_n, cal_en, clr, each through 1 kohm;
-* - the next stage: a 2 pF sampling capacitor (two 1 pF MIM units) behind a tgate that is closed
-*   while vout_valid is high.
+* channel_fixture: the whole channel for bench drives
 .include ../spice/ullint.spice
 
 vsup  vsup 0 pwl(0 0 10u {vdd})

@@ -1,25 +1,9 @@
-comp_offset: input offset and decision time of the decision path (S5, S6, both hold caps, sa_comp)
-* A source standing for the integrator output (1 kohm) is stored on vhold by S5 (hold), then moved
-* by a differential step and stored on vsamp by S6 (samp); the strobe fires with both caps isolated.
-* Each decision: hold in ticks 1..3, the source moves, samp in ticks 4..6, strobe in tick 7, the source
-* returns in tick 8 (the channel's store and sample cycles, pressed into one 9-tick period).
-* 1. Search: the step walks up a staircase over successive decisions. offset_mv is the step
-*    (vsamp - vhold as applied at the source) at which cmp turns from 0 to 1, midway between the
-*    last 0 and the first 1, within the staircase's 0.25 mV. The staircase spans -6..+6 mV (more than
-*    6 sigma); an offset beyond it reads -6.125 or +6.125, never a failed measure.
-* 2. Decision time: three more decisions at offset -1 mV, +1 mV, -1 mV; decision_ns is the longer
-*    of the two cmp edges, from the strobe's rise to cmp at half supply; an edge that never comes
-*    reads 400 ns.
-* reltol 1e-4: at the default 1e-3, decisions within 0.25 mV of the threshold came out in either order
-* at ff (cmp changed three times on the staircase); 1e-5 and 1e-6 give the same offsets as 1e-4.
-* Other common modes: --at v0=0.5 (or 1.1). Known-answer check: --at dplant=0.002 moves offset_mv by
-* -2 mV (the extra step is applied at the source, so the flip comes 2 mV lower on the staircase).
-* Switch and strobe drives: kit inverters fed through 1 kohm with 1 ns edges; cmp drives a kit
-* inverter. Prints offset_mv and decision_ns.
+comp_offset: offset and decision time of the decision path
 
 .param v0=0.8                 $ level of the source (integrator start level, vcm)
 .param tick=500n              $ controller tick
 .param dplant=0               $ known-answer check: extra step at the source, not in the staircase
+* reltol 1e-4: at 1e-3, decisions near the threshold came out in either order at ff
 .option reltol=1e-4
 .csparam v0={v0}
 .csparam tick={tick}
@@ -59,7 +43,7 @@ xcomp vsamp vhold strobe cmp vdd vss sa_comp
 xiload cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__inv_1
 
 .control
-* constants first: vectors made after a tran belong to its plot and are gone after the next one
+* set the constants first: vectors made after a tran belong to its plot and are gone after the next one
 let tk = tick
 let tp = 9*tk
 let vh = 0.5*vsup
@@ -68,7 +52,7 @@ let tfine = 0.2n
 let tmx = 5n
 let od = 1m
 let nwin = floor(400n/tfine)
-* ---- 1. staircase: nstep decisions from -range in steps of dstep (volts)
+* build the staircase: nstep decisions from -range in steps of dstep (volts)
 let range = 6m
 let dstep = 0.25m
 let nstep = 49
@@ -90,12 +74,13 @@ while k < nstep
   let w[j+7] = v0
   let k = k + 1
 end
+* run the staircase
 alter @vsrc[pwl] = w
 save cmp strobe
 let tstop = nstep*tp
 tran $&tlin $&tstop
 linearize cmp
-* cmp is read in tick 8 of each decision, after the strobe
+* read cmp in tick 8 of each decision, after the strobe, and count the 0s
 let n0 = 0
 let nflip = 0
 let prev = 0
@@ -116,12 +101,13 @@ while k < nstep
   let prev = b
   let k = k + 1
 end
+* place the offset midway between the last 0 and the first 1
 let off = -range + (n0 - 0.5)*dstep
 let offmv = off*1000
 echo "comp_offset: $&n0 of $&nstep decisions gave 0; cmp changed $&nflip times (1 on a clean staircase)"
 set offset_found = "$&off"
 set offset_mv_found = "$&offmv"
-* ---- 2. decision time at 1 mV either side of the offset found
+* build three decisions at 1 mV either side of the offset found
 setplot const
 let off = $offset_found
 let w2 = vector(2 + 8*3)
@@ -145,12 +131,13 @@ while k < 3
   let w2[j+7] = v0
   let k = k + 1
 end
+* run them on a fine step
 alter @vsrc[pwl] = w2
 let tstop2 = 3*tp
 tran $&tfine $&tstop2 0 $&tmx
 linearize cmp strobe
-* time above half supply in a 400 ns window from the strobe's rise: strobe and cmp (rising edge),
-* cmp below half supply (falling edge); the decision time is the window less the time after the edge
+* time each edge: in a 400 ns window from the strobe's rise, the time above half supply of strobe
+* and cmp (rising edge), cmp below half supply (falling edge); the window less the time after the edge
 let nwin = floor(400n/tfine)
 let i1 = floor((tp + 7*tk)/tfine)
 let i2 = i1 + nwin
@@ -170,6 +157,7 @@ let ns2 = mean(above)*length(above)
 let below = seg_c lt vh
 let nc2 = mean(below)*length(below)
 let tfall = (ns2 - nc2)*tfine
+* take the longer edge
 let tdec = trise
 if tfall > tdec
   let tdec = tfall

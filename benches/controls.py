@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench control sources from the controller's timing table.
 
-usage: controls.py DECK OUT   (make controls: OUT is build/benches/BENCH_controls.spice)
+usage: controls.py DECK OUT
 """
 import os
 import re
@@ -134,11 +134,13 @@ def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__.strip().splitlines()[-1])
     deck, out = argv
+    # generate the sources; on any fault remove a stale file and stop
     try:
         text = generate(deck)
     except (ControlsError, ValueError, OSError) as error:
         Path(out).unlink(missing_ok=True)
         sys.exit(f"controls: {deck}: {error}")
+    # write the file whole or not at all
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     part = Path(f"{out}.part")
     part.write_text(text)

@@ -1,26 +1,23 @@
 #!/usr/bin/env bash
-# crossings: each block's shortest bench once at the crossings that the specification's ranges allow,
-# outside CI (make crossings). Supply and temperature crossings move a corner of signoff/ullint.toml
-# with --at; the passives crossings are corners of signoff/design.toml. Each run's own table
-# (signoff sim's spec/table.md) is gathered into build/crossings/table.md; the figures are read
-# there and recorded in docs/notes.md. A failed run fails the target.
-#   usage: benches/crossings.sh [JOBS]
+# crossings: the shortest benches at the supply, temperature and passives crossings
 set -euo pipefail
 jobs=${1:-4}
 out=build/crossings
 benches=${CROSS_BENCHES:-"gain loop settle droop comp_offset tgate_ron offset_dc"}
-# name | configuration | corner | --at arguments
+# list the crossings: name | configuration | corner | --at arguments
 crossings="ss_1v98|signoff/ullint.toml|ss|--at vdd=1.98
 ff_1v62|signoff/ullint.toml|ff|--at vdd=1.62
 ss_105c|signoff/ullint.toml|ss|--at temp=105
 ff_m40c_1v62|signoff/ullint.toml|ff|--at temp=-40 --at vdd=1.62
 ss_rclo|signoff/design.toml|ss_rclo|
 ff_rchi|signoff/design.toml|ff_rchi|"
+# list every run: each bench at each crossing
 rm -rf "$out"; mkdir -p "$out"
 runs=()
 while IFS='|' read -r name cfg corner at; do
   for b in $benches; do runs+=("$name|$cfg|$corner|$at|$b"); done
 done <<< "$crossings"
+# run one bench at one crossing into its own folder; a failed run fails the target
 run_one() {
   IFS='|' read -r name cfg corner at b <<< "$1"
   d="build/crossings/$name/$b"; mkdir -p "$d"
@@ -32,7 +29,9 @@ run_one() {
   fi
 }
 export -f run_one
+# run them JOBS at a time
 printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -I{} bash -c 'run_one "$@"' _ {}
+# gather each run's rows into one table
 {
   echo "# crossings (signoff sim, schematic or extracted as signoff/ullint.toml lists the cells)"
   while IFS='|' read -r name cfg corner at; do

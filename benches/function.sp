@@ -1,10 +1,4 @@
-* function: the whole channel (transistors, controller through d_cosim) from a supply ramp, cal_en = 0.
-* Eight transfers of vin - vcm = +50 mV, then eight of -50 mV. Prints gain_ratio: the step per
-* transfer over (Cs/Ci)(vin - vcm), with the offset cancelled by the two signs:
-*   gain_ratio = (s_up - s_down) / (2 x 0.25 x 50 mV),  s = (vout after the 8th transfer of a sign
-*   - vout after the 1st) / 7, each vout taken 5 ns before p2 opens.
-* Supplies, controls and the next stage (2 pF, connected only while vout_valid is high) are in
-* channel_fixture.spice.
+* function: gain ratio of the whole channel
 .include channel_fixture.spice
 .param vcmv=0.8 vstep=0.05 calv=0
 * rst_n rises at 15.1 us; cycle 0 (bias start) begins at the third clock edge after it (16.5 us),
@@ -16,8 +10,10 @@
 vin   vin_s 0 pwl(0 {vcmv+vstep} {tsw} {vcmv+vstep} {tsw+100n} {vcmv-vstep})
 
 .control
+* run 16 transfers
 save v(vout) v(vns) v(xdut.p2) v(done) v(vout_valid)
 tran 200n 362u
+* read vout 5 ns before p2 opens after transfers 1, 8, 9 and 16
 meas tran tf1  when v(xdut.p2)=$&vth fall=1
 meas tran tf8  when v(xdut.p2)=$&vth fall=8
 meas tran tf9  when v(xdut.p2)=$&vth fall=9
@@ -30,6 +26,7 @@ meas tran va find v(vout) at=$&ta
 meas tran vb find v(vout) at=$&tb
 meas tran vc find v(vout) at=$&tc
 meas tran vd find v(vout) at=$&td
+* take the step a transfer of each sign; the two signs cancel the offset
 let s_up = (vb - va) / 7
 let s_down = (vd - vc) / 7
 let gain_ratio = (s_up - s_down) / (2 * 0.25 * 0.05)

@@ -1,7 +1,4 @@
-* gain_fixture: what the gain benches (gain, gain_pairs) share: ota_cfc + ddsb_bias + trim_dac at code
-* 32 (t5 = 1), bias enables high through 1 kohm, inp on vcm = 0.8 V through 1 kohm, 2 pF next-stage load
-* (two 1 pF MIM units), and the servo that sets the output level (see gain.sp). Separate supplies for
-* the op-amp with the DAC (vsupo) and for the bias generator (vsupb).
+* gain_fixture: ota_cfc with its bias and DAC in a servo
 
 vsup  vdd 0 {vdd}
 vsupo vddo 0 {vdd}

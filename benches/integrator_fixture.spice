@@ -1,10 +1,4 @@
-* integrator_fixture: what the integrator benches (settle, droop) share. The deck that includes it
-* gives the source vin_s (input level), the controls bp_en, bn_en, rst_int, p2, p2_cm, p1 and p1_in
-* (its controls file, build/benches/BENCH_controls.spice: the controller's timing table, each control
-* through 1 kohm with 2 ns edges) and the parameter vcmv.
-* - the integrator on a fixed supply, loaded by its next stage (2 pF, two 1 pF MIM units);
-* - vcm and vin through 1 kohm; the 1 uA bench reference into iref from its own supply;
-* - trim code 32 (mid-scale).
+* integrator_fixture: the integrator for bench drives
 .include ../spice/integrator.spice
 
 vsup  vdd 0 {vdd}

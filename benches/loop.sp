@@ -1,17 +1,4 @@
-* loop: stability of ota_cfc in the integrator's two feedback loops, bias on, trim code 32.
-* Transfer loop (p2): Cs (1 pF) with its left plate on vcm through S2, its right plate on the summing
-* node through S3; Ci (4 x 1 pF) from the summing node to out; 2 pF next-stage load; S4, S1 and the
-* reset T-switch open (T middle node on vcm). Reset loop (rst_int): the T-switch closed, so out
-* feeds the summing node directly (unity feedback); S3 and S4 open. Capacitors are cap_mim_m3_1
-* units and switches tgate cells, connected as in spice/integrator.spice, with the same estimated
-* wire loads. Enables come from 1 kohm sources; each loop has its own ddsb_bias and trim_dac.
-* Each loop is broken at the op-amp's (-) input: a 1 F capacitor feeds the AC test signal into inn,
-* a 1 GH inductor closes the loop at DC (transfer: from out, since Ci passes no DC; the summing node
-* then sits on vcm through another 1 GH inductor; reset: from the summing node). The loop gain is
-* T = -v(sum)/v(inn). The op-amp's input capacitance is left off the summing node: beta reads a little
-* high, which is the pessimistic side for the phase margin.
-* pm_deg, pm_reset_deg: 180 + phase of T where |T| = 1; ugf_mhz: that frequency for the transfer
-* loop (ugf_reset_mhz for the reset loop); t0_db: the transfer loop gain at 100 Hz.
+* loop: stability of the integrator's two loops
 
 vsup  vdd 0 {vdd}
 vcm   vcm_s 0 0.8
@@ -103,19 +90,23 @@ cbrb  innb vac 1
 vac   vac 0 dc 0 ac 1
 
 .control
+* run both loops in AC
 save v(suma) v(inna) v(sumb) v(innb)
 ac dec 40 100 1g
+* form each loop gain T = -v(sum)/v(inn)
 let ta = -v(suma)/v(inna)
 let tb = -v(sumb)/v(innb)
 let ma = db(ta)
 let mb = db(tb)
 let pa = 180/pi*cph(ta)
 let pb = 180/pi*cph(tb)
+* find where |T| = 1, the phase there and the gain at 100 Hz
 meas ac fca when ma=0 fall=1
 meas ac fcb when mb=0 fall=1
 meas ac pha find pa at=fca
 meas ac phb find pb at=fcb
 meas ac t0 find ma at=100
+* print the margins
 let pm_deg = 180 + pha
 let pm_reset_deg = 180 + phb
 let ugf_mhz = fca/1e6

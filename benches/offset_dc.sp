@@ -1,37 +1,4 @@
-* offset_dc: the integrator's input-referred offset and the trim DAC's level at every code, in DC.
-* The integrator sits in its reset loop with the input shorted, every control held static through
-* 1 kohm: rst_int = 1 (the reset T-switch closes sum to vout: unity feedback), p2_cm = 1 and p1 = 1
-* (both plates of Cs on vcm), p2 = 0, p1_in = 0, bp_en = bn_en = 1 (bias on; the DAC's held gate line
-* follows its diode while bn_en is high). vin and vcm on 0.8 V through 1 kohm each, the 1 uA bench
-* reference into iref, vout loaded by its next stage (2 pF, two 1 pF MIM units).
-* With unity feedback, vout - vcm is the op-amp's input-referred offset plus the DAC's level (the
-* op-amp's 70 dB of gain leaves 0.03% of it out). vout - vcm is recorded at every code 0..63.
-* Sign convention: a higher code moves vout up (the DAC sinks more from fold_a, as a higher inp
-* would), so os(63) > os(0) and step_mv > 0. signoff sim at tt on the schematic, no mismatch:
-* os(0) = -15.56 mV, os(63) = +15.44 mV, step_mv = 0.492 mV, step_mid_mv = 0.470 mV.
-* Prints (names fixed):
-*   os_code_NN_mv = vout - vcm at code NN (00..63), in mV, one line a code, in code order;
-*   os_points = 64, the number of codes read.
-* Figures, from these lines by the post script meas.offset_dc (its docstring gives the formulas),
-* offsets os(c) in mV, steps in LSB of the sample's own mean step:
-*   offset_pre_mv  os at the DAC's zero level: the mean of codes 31 and 32
-*   step_mv        mean step (os(63) - os(0)) / 63, signed as measured
-*   step_mid_mv    os(32) - os(31), the step at mid-scale
-*   dnl_max_lsb    largest |DNL| over the 63 transitions; dnl_code: the code entered by the worst
-*   inl_max_lsb    largest |INL| against the line through codes 0 and 63
-*   range_lo_mv, range_hi_mv   os(0) and os(63) less offset_pre_mv
-*   reach_mv       distance from zero offset to the nearer end of the range (codes 0, 63); negative
-*                  when no code can cancel the offset
-* Method: one DC operating point at code 0 (gmin stepping), then one transient in which the code
-* steps 0, 1, .., 63, 5 us a code; vout - vcm is read at the end of each code's dwell. A settled
-* state with constant sources solves the DC equations: these are the offsets of 64 separate
-* operating points within 0.1 uV, in under a third of the time (docs/notes.md, DR-9).
-* Refused (exit code 1, no figures): vout still moving by more than 1 uV over a dwell's last
-* microsecond; vout - vcm outside +-100 mV (no loop at rest is there: the trim range is +-20 mV at
-* ff); code 63's transient reading more than 1 uV from its own DC operating point; a transient that
-* stops short. ngspice's transient fallback for a hard op ("Transient op started": not a DC
-* solution) is refused by the post script, which reads this deck's log.
-* The deck reaches no node inside the trim DAC or the op-amp: only the integrator's ports.
+* offset_dc: the integrator's offset at every trim code
 .include ../spice/integrator.spice
 
 vsup  vdd 0 {vdd}
@@ -104,7 +71,7 @@ foreach b 5 4 3 2 1 0
   end
   alter @vt{$b}[pwl] = w
 end
-* step through the codes: largest step 2 us, read on a 1 us grid
+* step through the codes: largest step 2 us, read on a 1 us grid; refuse a run that stops short
 let tstop = 64*tdw
 tran 1u $&tstop 0 2u
 let tend = time[length(time) - 1]
@@ -114,7 +81,8 @@ if tend lt tstop - 1n
 end
 linearize v(vout) v(vcm)
 let osw = 1000*(v(vout) - v(vcm))
-* read each code at its dwell's end (the next edge starts there) and 1 us before
+* read each code at its dwell's end (the next edge starts there) and 1 us before; refuse a
+* reading still moving or far from rest
 let npd = floor(tdw/1u + 0.5)
 let k = 0
 while k < 64
@@ -156,6 +124,7 @@ if dcdiff gt 1
   quit 1
 end
 echo "offset_dc: code 63 in the transient within $&dcdiff uV of its DC operating point"
+* print every code's offset
 setplot const
 let code = 0
 while code < 64

@@ -1,28 +1,4 @@
-* ota_gain: open-loop DC gain of ota_cfc alone, over a 0.5 to 1.1 V output (hand-written deck).
-* The bench holds no other project cell, so that the row is met on ota_cfc's extracted layout: a
-* fixture of kit devices stands in for ddsb_bias and trim_dac.
-* Bias fixture: ddsb_bias's on-state path, device for device, without its switches (none carries
-*   current when on, but the vbp branch's foot switch MSP, kept): one 1 uA bench reference into the
-*   diode MB0 (1/1) gives vbn; MB1 (2 x 1/1) mirrors 2 uA into the vbp diode MPD (six 0.84/2 lvt
-*   fingers, the unit of the op-amp's sources) under its cascode MPDC (5/1 on vcp); MB2 (0.42/4)
-*   feeds the vcp diode (two 0.42/8 in series); MCM1/MCM2 copy that current into the vcn diode (two
-*   0.5/20 in series). So the rails follow ddsb_bias at every corner.
-* Trim DAC at code 32 (fixture): its feed MF (three 0.84/2 lvt fingers on vbp, W = 2.52 nf = 3, on the
-*   op-amp's supply as in the gain bench) into the diode of 30 0.5/20 units (gates and drains on one
-*   node: trim_dac's held line at DC, its switches on); 32 units sink from fold_a (bit 5) and 31 from
-*   fold_b (bits 4..0), as trim_dac's units at that code (about 1.17 uA / 30 = 39 nA each at tt). The
-*   units' series switches are left out.
-* Load: the next stage's 2 pF (two 1 pF MIM units); inp on vcm = 0.8 V through 1 kohm.
-* Servo (measuring fixture), as in gain.sp: a 1 GH inductor closes the loop at DC from out to inn
-* through a level shift vsh, so out settles at vset = 0.8 V + vsh + Vos; a 1 F capacitor feeds the AC
-* test signal into inn. At 1 Hz the inductor is open and the capacitor shorted, so v(out)/v(inn) is
-* the open-loop gain below the first pole.
-* gain_min_db: least gain over vset = 0.50, 0.55 .. 1.10 V; a point whose output misses its target by
-* more than 5 mV (a failed operating point) counts as 0 dB.
-* Also printed, at vout = 0.8 V: the fixture's rails (vbn_v, vbp_v, vcn_v, vcp_v), the op-amp's
-* supply current with the DAC's (i_ota_ua: the sinks' current flows through the op-amp's sources, and
-* the feed is on the same supply, as in the gain bench) and the DAC sinks' current on each side
-* (i_dac_a_ua, i_dac_b_ua). No device probes: an extracted layout renumbers its devices.
+* ota_gain: open-loop DC gain of ota_cfc alone
 
 vsupo vddo 0 {vdd}
 vsupb vddb 0 {vdd}
@@ -66,7 +42,7 @@ vac   vac 0 dc 0 ac 1
 + v(fold_a)=1.4 v(fold_b)=1.4 v(xota.bfa)=0.25 v(xota.bfb)=0.25 v(xota.mir)=0.65
 
 .control
-* results live in the const plot (each analysis opens a new plot)
+* keep the results in the const plot (each analysis opens a new plot)
 let gmin = 1000
 let gcur = 0
 let vset = 0
@@ -78,10 +54,12 @@ let vbn_v = 0
 let vbp_v = 0
 let vcn_v = 0
 let vcp_v = 0
+* step the servo's target through vset = 0.50 .. 1.10 V
 while const.k < 13
   let const.vset = 0.5 + 0.05*const.k
   let shift = const.vset - 0.8
   alter vsh dc = $&shift
+* take the gain at 1 Hz, then check the operating point
   ac lin 1 1 1
   let const.gcur = db(v(out)/v(inn))
   op
@@ -89,11 +67,13 @@ while const.k < 13
   if err > 5e-3
     let const.gcur = 0
   end
+* keep the least gain
   let gg = const.gcur
   let gm = const.gmin
   if gg < gm
     let const.gmin = gg
   end
+* read the rails and currents at vout = 0.8 V
   let kk = const.k
   if kk = 6
     let const.i_o = -i(vsupo)*1e6
@@ -106,6 +86,7 @@ while const.k < 13
   end
   let const.k = kk + 1
 end
+* print the figures
 setplot const
 echo "gain_min_db = $&gmin"
 echo "i_ota_ua = $&i_o"

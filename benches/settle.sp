@@ -1,31 +1,6 @@
-* settle: the integrator from the bias-off state, output steps of +0.2 V and then -0.2 V.
-* Controls from the controller's timing table (make controls writes build/benches/settle_controls.spice
-* from these two lines; tick 500 ns, cycle 20 us, cycle 0 from time 0):
+* settle: settling from bias-on
 * cycles: reset x4, normal x2
 * controls: bp_en bn_en rst_int p2_cm p2 p1 p1_in vout_valid
-* Cycles 0..3 reset Ci (rst_int in ticks 1..4): the trim DAC's held gate line needs a few
-* on-phases after power-up, and the steps are measured in steady operation. Cycle 4 transfers
-* vin = vcm + 0.8 V, sampled in cycle 3 (+0.2 V), while p1 samples vin = vcm - 0.8 V; cycle 5 transfers
-* that (-0.2 V).
-* Two copies run side by side on the same controls:
-* - xint (integrator_fixture.spice), its 2 pF next stage connected throughout: the row's case.
-* - xch, the channel's case: its 2 pF next stage (vns) joins vout through a tgate only while
-*   vout_valid is high (ticks 2..4), and holds the previous sample otherwise, as in the channel.
-* settle_ns: from the bias-on edge to the last time vout lies outside +-0.2 mV (0.1% of 0.2 V) of its
-* value 5 ns before p2 opens; the worse of the two steps. settle_ch_ns: the same for xch's vout.
-* ns_err_mv: the channel case's next stage, |its sample (vns 100 ns after vout_valid falls) - the row case's
-* settled vout|, the worse step: what the next stage takes away.
-* restore_ns: from the bias-on edge to the last time before the transfer (p2 closing, tick 1) that a
-* switched rail (vbn, vbp) lies outside +-0.5 mV of its level at p2 closing (about 1% of the current
-* of a device at gm/I = 15-28 /V); the worse rail and cycle. kick_mv: the largest excursion of a
-* switched rail from that level while the transfer settles (tick 1 to tick 4): the transfer's
-* fold-node swings reach the rails through the bias devices' gate-drain capacitance.
-* dac_line_ns: from the bias-on edge to the last time the trim DAC's held gate line lies outside
-* +-0.5 mV of its value 5 ns before p2 opens (0.5 mV there is 1.4% of a unit's current);
-* dac_drop_mv: how far the line lies below that value at the end of the off-phase.
-* Writes settle_wave.txt in its run folder for `make plots` (meas/plots.py): the row case's vout from
-* 10 ns before each bias-on edge to 2.1 us after it, the simulator's own time points, with the time from
-* the edge (tb).
 .include integrator_fixture.spice
 .include ../build/benches/settle_controls.spice
 .param vcmv=0.8
@@ -48,8 +23,10 @@ xcn1  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2  vns 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
+* run both steps
 save v(vout) v(voutc) v(vns) v(xint.vbn) v(xint.vbp) v(xint.xdac.gline)
 tran 1n 120u 0 10n
+* take the worse of the two steps for each figure
 let settle_ns = 0
 let settle_ch_ns = 0
 let ns_err_mv = 0
@@ -65,7 +42,7 @@ foreach t0 80e-6 100e-6
   let win = (time gt $t0) * (time lt tend)
   let pre = (time gt $t0) * (time lt tp2)
   let xfer = (time gt tp2) * (time lt tend)
-* settling, the row's case and the channel's case
+* measure the settling, the row's case and the channel's case
   meas tran vf find v(vout) at=$&tend
   let out = win * (abs(v(vout) - vf) gt 2e-4)
   let ts = 1e9 * (vecmax(out * time) - $t0)
@@ -78,12 +55,13 @@ foreach t0 80e-6 100e-6
   if tsc gt settle_ch_ns
     let settle_ch_ns = tsc
   end
+* measure what the next stage takes away
   meas tran vns_s find v(vns) at=$&tvv
   let err = 1000 * abs(vns_s - vf)
   if err gt ns_err_mv
     let ns_err_mv = err
   end
-* the switched rails: restore before the transfer, kick during it
+* measure the switched rails: restore before the transfer, kick during it
   foreach node xint.vbn xint.vbp
     meas tran bf find v($node) at=$&tp2
     let outb = pre * (abs(v($node) - bf) gt 5e-4)
@@ -96,7 +74,7 @@ foreach t0 80e-6 100e-6
       let kick_mv = kk
     end
   end
-* the trim DAC's held gate line
+* measure the trim DAC's held gate line
   meas tran gf find v(xint.xdac.gline) at=$&tend
   let outg = win * (abs(v(xint.xdac.gline) - gf) gt 5e-4)
   let tg = 1e9 * (vecmax(outg * time) - $t0)
@@ -109,6 +87,7 @@ foreach t0 80e-6 100e-6
     let dac_drop_mv = gd
   end
 end
+* print the figures
 print settle_ns
 print settle_ch_ns
 print ns_err_mv

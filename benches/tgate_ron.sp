@@ -1,8 +1,4 @@
-tgate_ron: on-resistance of the tgate switch at 0.5, 0.8 and 1.1 V
-* Three closed switches, each held at one level by two sources 10 mV apart behind 1 kohm each.
-* The drop across the switch itself over the current through it is Ron (the 1 kohm cancels out).
-* en and en_b come from kit inverters fed through 1 kohm, as in the channel.
-* Prints ron_kohm (worst of the three) and each level's figure.
+tgate_ron: on-resistance of the tgate switch
 
 .param vlo=0.5 vmid=0.8 vhi=1.1 dv=0.01
 
@@ -37,6 +33,7 @@ rb3 sb3 b3 1k
 xs3 a3 b3 en en_b vdd vss tgate
 
 .control
+* take each switch's drop over its current, then the worst
 op
 let r1 = (v(a1)-v(b1)) / ((v(sa1)-v(a1))/1k) / 1k
 let r2 = (v(a2)-v(b2)) / ((v(sa2)-v(a2))/1k) / 1k

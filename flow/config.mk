@@ -1,9 +1,11 @@
 # ullint_ctrl: the stock flow's configuration on sky130hd
+# Find this folder, the project's root and the kit's Liberty
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 PDK_ROOT ?= /opt/pdk
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# Name the design and the platform
 export DESIGN_NAME = ullint_ctrl
 export PLATFORM = sky130hd
 
@@ -14,7 +16,7 @@ export VERILOG_FILES = $(ROOT_DIR)/rtl/ullint_clkbuf.sv $(ROOT_DIR)/rtl/ullint_c
 # Keep the 3-bit cycle state as written, as rtl/synth.tcl does (recoded, it takes 6 registers)
 export SYNTH_ARGS = -nofsm
 export SDC_FILE = $(FLOW_DIR)/ullint_ctrl.sdc
-# The flow unsets SDC_FILE after synthesis; the post-tree hook reads this one
+# Hand the constraints to the post-tree hook: the flow unsets SDC_FILE after synthesis
 export ULLINT_SDC = $(SDC_FILE)
 
 # Size the core: the synthesised cells fill 40% of it

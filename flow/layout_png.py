@@ -16,6 +16,7 @@ SHOWN = {(65, 20), (66, 20), (67, 20), (66, 44), (67, 44), (68, 20), (68, 44), (
 def main(gds, png, pixels=700):
     if not os.path.isfile(gds):
         sys.exit(f"layout_png.py: no layout {gds}")
+    # load the layout in the kit's colours, only the shown layers visible
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -27,6 +28,7 @@ def main(gds, png, pixels=700):
         shown += node.visible
     if not shown:
         sys.exit("layout_png.py: none of the shown layers is in the layout")
+    # draw the whole block on white, fitted to the width, and mark the PNG as generated
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -1,4 +1,5 @@
 # ullint_ctrl: timing constraints
+# Load the sign-off tool's constraint helpers (at_mean_arrival)
 source /opt/signoff/sdc.tcl
 
 # Define the 2 MHz clock; the event and search clocks are this clock through the kit clock gates
@@ -21,8 +22,8 @@ set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# rst_n asserts asynchronously and its release passes a two-register synchroniser: its paths
-# keep the input budget above but no hold (removal) check
+# Drop the hold (removal) check on rst_n's paths, keeping their input budget: rst_n asserts
+# asynchronously and its release passes a two-register synchroniser
 set_false_path -hold -from [get_ports rst_n]
 
 # Derate 5%: late paths slower, early paths faster, on cells and nets

@@ -1,42 +1,11 @@
-# ddsb_bias layout: the switched bias generator drawn in Magic by script (hand-written).
-# Run by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ddsb_bias.tcl
-# writes build/layout/ddsb_bias.gds (and its .mag cells, ddsb_bias*, beside it). LAYOUT_DRC=1 in the
-# environment also runs Magic's full DRC and prints its findings (LAYOUT_DRCBOX=1 their boxes, in um);
-# LAYOUT_RAILS=1 lists every rail.
-#
-# The same way of drawing as layout/ota_cfc.tcl: every transistor by the kit's own device procedure
-# (sky130::sky130_fd_pr__*_draw, one diffusion an "island", no guard ring, gate contacts on top
-# only), in a cell of its own, placed by its origin; a group of rows in one guard ring (a p-tap ring,
-# sky130::subconn_guard_draw, for nfets; an n-well with an n-tap ring, sky130::nwell_draw, for
-# pfets); straight wires of Magic's contact types:
-#   m1 vertical    each source/drain strip down to its net's rail, each gate contact up to its rail
-#   m2 horizontal  rails: a row's strip rails below it, its gate rails above it
-#   m3 vertical    trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
-#                  own net); the supply trunks run over the rings' sides
-#   m4             stubs from a trunk onto a capacitor's top plate (below)
-# Added here: the two 1 pF MIM capacitors (the kit's sky130_fd_pr__cap_mim_m3_1_draw, w = l = 22.2,
-# one cell placed twice). The kit fills m3 (the bottom plate, 24.06 x 22.6 um) and m4 (the top plate,
-# and a strip on the right side where the bottom plate comes up through via3), so they sit below the
-# transistors, out of the trunks' way: a trunk of a capacitor's bottom net runs on into its m3; a
-# trunk of its top net stops 1.3 um short of it (capm.11: 1.34 um from the capm, which lies 0.2 um
-# inside the bottom plate, to other m3) and goes on as an m4 stub (via3) onto the top plate; no other
-# trunk comes within 1.2 um of a bottom plate.
-# Strips of a net that joins only two series devices on one diffusion (cpx, cmx, cnx) are left bare.
-# Ports are labelled on their m3 trunks in the top cell; bp_en_b, which no device takes, on a pin of
-# its own.
-#
-# To follow a schematic change: edit the device table, the islands' finger patterns and the trunks
-# (no m4 straps here: where a net's trunks lie in two columns, a row's rail joins them). The script
-# stops when a device's fingers in the patterns differ from its dnf, when a dummy is not shorted, when
-# two groups, two rails or two trunks of different nets come too near, when a trunk comes too near a
-# capacitor of other nets, or when a trunk finds nothing of its net.
+# ddsb_bias layout: the switched bias generator by script
 
+# name the block and its output folder (LAYOUT_OUT overrides it)
 set cell ddsb_bias
 set outdir build/layout
 if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 
-# ---- Devices (xschem/ddsb_bias.sch; the reasons for the sizes are there) -------------------------
+# ---- list the devices (xschem/ddsb_bias.sch; the reasons for the sizes are there) ----------------
 # W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn, W/dnf
 # wide each, in parallel (netgen merges them). Mirror devices are drawn as the unit finger of the
 # devices that they mirror into: MB1 as three islands of MB0's 1/1 finger, MPD as nine 0.84/2 lvt
@@ -69,7 +38,7 @@ set ports {iref bp_en bp_en_b bn_en bn_en_b vbn vbp vcn vcp vdd vss}
 # nets left bare (a strip between two series devices of one island, nothing else on it)
 set bare {cpx cmx cnx}
 
-# ---- Floorplan ---------------------------------------------------------------------------------
+# ---- plan the groups -----------------------------------------------------------------------------
 # {NAME RING RINGNET X Y ROWS}: a group of rows in one guard ring.
 #   RING ptap: a p-tap ring (nfets); nwell: an n-well with an n-tap ring (pfets). RINGNET ties the
 #   ring: every rail of that net in the group reaches over the ring's left and right sides.
@@ -106,15 +75,15 @@ set floorplan {
         {{AB {A MCN1 B MCN2}}}
     }}
 }
-# Capacitors: {NAME X Y}, the upper left corner of the bottom plate's m3 (placement as for groups)
+# Place the capacitors: {NAME X Y}, the upper left corner of the bottom plate's m3 (placement as for groups)
 set capplan {
     {CDP 0 below:NC:2.5}
     {CDN right:CDP:2.0 top:CDP}
 }
 
-# Trunks (m3, vertical): {NET X GROUPS ?WIDTH?}. X: um, or G.l / G.r (a ring's side, or a
+# Join each net's rails by trunks (m3, vertical): {NET X GROUPS ?WIDTH?}. X: um, or G.l / G.r (a ring's side, or a
 # capacitor's bottom plate's side) with an offset (P.l+3.5), so that the trunks follow the groups. The rails of NET in GROUPS are drawn out
-# to the trunk where they fall short of it. A capacitor in GROUPS: see the header.
+# to the trunk where they fall short of it. A capacitor in GROUPS: see docs/design.md.
 # The first trunk of a port carries its label.
 set trunks {
     {vdd     PD.l+0.35  {PD PC CDP}  0.6}
@@ -132,15 +101,15 @@ set trunks {
     {vbn     NM.l+3.03  NM}
     {pb      NM.r-1.24  NM}
 }
-# Pins: {NET X Y}, a labelled m3 piece for a port that no device takes (X as a trunk's).
+# Add pins: {NET X Y}, a labelled m3 piece for a port that no device takes (X as a trunk's).
 set pins {
     {bp_en_b NM.r+1.0 -6.3}
 }
 
-# Rail order in every row: vcp, a static cascode gate on 1 pF, next to the devices and vdd, away from
+# Order the rails in every row: vcp, a static cascode gate on 1 pF, next to the devices and vdd, away from
 # the switched vbp and bp_en (in PD, 23 um of rail beside them coupled 4 and 3 fF into it); likewise
 # its trunk 1.3 um from vbp's.
 set railorder {vcp vdd * bp_en}
 
-# ---- Draw (layout/draw.tcl) -------------------------------------------------------------------
+# ---- draw the block (layout/draw.tcl) ------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]

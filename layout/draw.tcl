@@ -1,15 +1,11 @@
-# Drawing procedures and the drawing itself, shared by the block scripts layout/ota_cfc.tcl and
-# layout/ddsb_bias.tcl (hand-written). A block script sets its tables (cell, outdir, devices, groups,
-# trunks, railorder, and where it has them straps, pins, caps, capplan, bare) and then sources this
-# file, which draws the block and writes build/layout/CELL.gds; the block scripts' opening comments
-# say how a block is drawn.
+# Block drawing shared by the layout scripts
 
-# tables a block may leave out
+# default the tables a block may leave out
 foreach {v dflt} {straps {} pins {} caps {} capplan {} bare {}} {
     if {![info exists $v]} {set $v $dflt}
 }
 
-# ---- Rules and pitches (um) ---------------------------------------------------------------------
+# ---- set the rules and pitches (um) --------------------------------------------------------------
 set RW  0.32    ;# m2 rail width
 set RP  0.50    ;# m2 rail pitch
 set SG  0.55    ;# diffusion bottom to the first strip rail's centre
@@ -19,7 +15,7 @@ set IGAP 0.4    ;# default space between islands (cell boxes)
 set RM  0.40    ;# content to the ring's inner tap edge
 set TW  0.40    ;# default trunk width
 
-# =================================================================================================
+# ---- define the grid and box helpers -------------------------------------------------------------
 proc g {x} {return [expr {round($x * 200.0) / 200.0}]}
 proc um {x} {return [format %.3fum [g $x]]}
 proc iu {x} {return [expr {round($x * 200.0)}]}   ;# um -> internal units (0.005 um)
@@ -39,13 +35,14 @@ foreach f [glob -nocomplain -directory $outdir $cell.mag ${cell}_*.mag $cell.gds
 cd $outdir
 drc off
 snap internal
+# measure Magic's internal unit
 box values 0 0 0 0
 box width 1um
 set ::ISC [expr {1.0 / [lindex [box values] 2]}]   ;# um per internal unit
 if {abs($::ISC - 0.005) > 1e-9} {die "internal unit is $::ISC um, not 0.005"}
 proc i2um {v} {return [expr {$v * $::ISC}]}
 
-# device lookup
+# index the device table by name
 foreach {n k w l nf dnf d gn s b} $devices {
     set DEV($n) [list $k $w $l $dnf $d $gn $s $b]
     set FCOUNT($n) 0
@@ -78,7 +75,7 @@ proc island_cell {kind wf l nf} {
         set bb($v) [select bbox]
     }
     select clear
-    # strip centres from the outer diffusion contacts; gate centres between them
+    # find the strip centres from the outer diffusion contacts; gate centres between them
     set x0 [expr {[i2um [lindex $bb(dc) 0]] + 0.085}]
     set x1 [expr {[i2um [lindex $bb(dc) 2]] - 0.085}]
     set pitch [expr {($x1 - $x0) / $nf}]
@@ -95,7 +92,7 @@ proc island_cell {kind wf l nf} {
     return $name
 }
 
-# Source/drain net of every strip of an island: each finger joins its drain and source; a dummy
+# Name the source/drain net of every strip of an island: each finger joins its drain and source; a dummy
 # joins its two strips (shorted).
 proc strip_nets {fingers dnet} {
     set n [llength $fingers]
@@ -139,9 +136,10 @@ proc via1_at {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# ---- Draw --------------------------------------------------------------------------------------
+# ---- draw the island cells -----------------------------------------------------------------------
 load $cell -silent
-# all island cells first, so that the top cell is edited last
+# read every island's fingers against the table; all island cells first, so that the top cell is
+# edited last
 foreach grp $floorplan {
     foreach {gname ringtype ringnet gx gy rows} $grp break
     foreach row $rows {
@@ -171,16 +169,18 @@ foreach grp $floorplan {
         }
     }
 }
+# check each device's drawn fingers against its dnf
 foreach n [array names DEV] {
     set want [lindex $DEV($n) 3]
     if {$FCOUNT($n) != $want} {die "$n: $FCOUNT($n) fingers drawn, the table says dnf = $want"}
 }
+# draw each island cell once
 foreach sp $ISPEC {
     foreach {gname isl fingers kind wf l} $sp break
     island_cell $kind $wf $l [llength $fingers]
 }
 
-# ---- Draw --------------------------------------------------------------------------------------
+# ---- place the groups: rows of islands, their rails and rings ------------------------------------
 proc resolve {spec} {
     if {[string is double -strict $spec]} {return $spec}
     set f [split $spec :]
@@ -203,6 +203,7 @@ proc railrank {n} {
 proc railcmp {a b} {return [expr {[railrank $a] - [railrank $b]}]}
 proc addnet {listvar n} {upvar $listvar l; if {$n ne "-" && [lsearch $l $n] < 0} {lappend l $n}}
 
+# place each group's rows top down, then its ring
 load $cell -silent
 set ii 0
 foreach grp $floorplan {
@@ -229,6 +230,7 @@ foreach grp $floorplan {
             if {$items ne {}} {set x [expr {$x + $gap}]}
             set ox [g [expr {$x - [dict get $m cx0]}]]
             set x [expr {$ox + [dict get $m cx1]}]
+            # name the island's strip and gate nets
             set snets [strip_nets $fingers $dnet]
             set gnets {}
             set i 0
@@ -246,6 +248,7 @@ foreach grp $floorplan {
             if {$h > $hmax} {set hmax $h}
             lappend items [list $cname $ox $m $gnets $snets]
         }
+        # order the row's rails
         set x1 $x
         if {$x1 > $gx1} {set gx1 $x1}
         set gnetsrow [lsort -command railcmp $gnetsrow]
@@ -253,6 +256,7 @@ foreach grp $floorplan {
         # diffusion bottom line: the top gate rail's top edge at ytop
         set yb [g [expr {$ytop - $RW/2 - ([llength $gnetsrow] - 1) * $RP - $GG - $hmax}]]
         set yg0 [expr {$yb + $hmax + $GG}]
+        # place the islands and wire each gate up and each strip down to its rail
         foreach it $items {
             foreach {cname ox m gnets snets} $it break
             set oy [g [expr {$yb - [dict get $m ybot]}]]
@@ -273,13 +277,14 @@ foreach grp $floorplan {
                 via1_at $xs $y
             }
         }
+        # record the row's rails and step down to the next row
         set k 0
         foreach n $gnetsrow {lappend grails [list $n [g [expr {$yg0 + $k * $RP}]] $cx $x1]; incr k}
         set k 0
         foreach n $snetsrow {lappend grails [list $n [g [expr {$yb - $SG - $k * $RP}]] $cx $x1]; incr k}
         set ytop [expr {$yb - $SG - ([llength $snetsrow] - 1) * $RP - $RW/2 - $ROWGAP}]
     }
-    # the ring on its centre line
+    # draw the ring on its centre line
     set rx0 [g $gx]
     set rx1 [g [expr {$gx1 + $RM + 0.085}]]
     set ry1 [g $gy]
@@ -290,6 +295,7 @@ foreach grp $floorplan {
         rect mcon [expr {$xr - 0.085}] [expr {$ry0 + 0.4}] [expr {$xr + 0.085}] [expr {$ry1 - 0.4}]
         rect m1 [expr {$xr - 0.16}] [expr {$ry0 + 0.3}] [expr {$xr + 0.16}] [expr {$ry1 - 0.3}]
     }
+    # carry the ring net's rails over the ring's sides
     foreach r $grails {
         foreach {n y x0 x1} $r break
         if {$n eq $ringnet} {
@@ -300,6 +306,7 @@ foreach grp $floorplan {
         }
         lappend RAILS [list $gname $n $x0 $x1 $y]
     }
+    # keep 1.5 um from every other group
     foreach o [array names RINGS] {
         foreach {ox0 oy0 ox1 oy1} $RINGS($o) break
         if {$rx0 < $ox1 + 1.5 && $rx1 > $ox0 - 1.5 && $ry0 < $oy1 + 1.5 && $ry1 > $oy0 - 1.5} {
@@ -310,7 +317,7 @@ foreach grp $floorplan {
     puts [format "group %-3s ring %7.2f %7.2f %7.2f %7.2f" $gname $rx0 $ry0 $rx1 $ry1]
 }
 
-# ---- Capacitors ---------------------------------------------------------------------------------
+# ---- draw the capacitors -------------------------------------------------------------------------
 # one cell, drawn by the kit's procedure and measured: the bottom plate's m3 box and the top plate
 # (its via3 field under the m4 top plate)
 if {[llength $capplan] > 0} {
@@ -353,7 +360,6 @@ if {[llength $capplan] > 0} {
         puts [format "cap   %-3s m3   %7.2f %7.2f %7.2f %7.2f" $cn {*}$b]
     }
 
-    # ---- Trunks ------------------------------------------------------------------------------------
 }
 
 proc xres {xs what} {
@@ -364,6 +370,7 @@ proc xres {xs what} {
     } elseif {[string is double -strict $xs]} {set x $xs} else {die "$what: X $xs?"}
     return [g $x]
 }
+# ---- draw the trunks -----------------------------------------------------------------------------
 set TRK {}
 foreach t $trunks {
     foreach {n xs groups w} $t break
@@ -375,11 +382,11 @@ foreach t $trunks {
         if {![info exists CAPS($cn)]} continue
         foreach {ctop cbot b t} $CAPS($cn) break
         if {$n eq $cbot} {
-            # on into the bottom plate's m3
+            # run on into the bottom plate's m3
             if {$x - $w/2 < [lindex $b 0] || $x + $w/2 > [lindex $b 2]} {die "trunk $n at $x misses $cn's bottom plate"}
             lappend ylo [expr {[lindex $b 3] - 1.0}]
         } elseif {$n eq $ctop} {
-            # stops 1.3 um above the bottom plate (1.5 um from the capm; capm.11: 1.34); via3 and an m4
+            # stop 1.3 um above the bottom plate (1.5 um from the capm; capm.11: 1.34); via3 and an m4
             # stub down onto the top plate
             if {$x - 0.5 < [lindex $t 0] || $x + 0.5 > [lindex $t 2]} {die "trunk $n at $x misses $cn's top plate"}
             set yv [expr {[lindex $b 3] + 1.55}]
@@ -388,6 +395,7 @@ foreach t $trunks {
             lappend ylo [expr {$yv - 0.25}]
         } else {die "trunk $n: capacitor $cn has no plate on $n"}
     }
+    # draw the net's rails out to the trunk, a via2 on each
     for {set i 0} {$i < [llength $RAILS]} {incr i} {
         foreach {rg rn x0 x1 y} [lindex $RAILS $i] break
         if {$rn ne $n || [lsearch $groups $rg] < 0} continue
@@ -408,6 +416,7 @@ foreach t $trunks {
     foreach yl $ylo {if {$yl < $y0} {set y0 $yl}}
     lappend TRK [list $n [expr {$x - $w/2}] [expr {$x + $w/2}] $y0 $y1]
 }
+# join trunks by m4 straps
 foreach st $straps {
     foreach {n y sx0 sx1} $st break
     set hit 0
@@ -422,11 +431,13 @@ foreach st $straps {
     if {$hit < 2} {die "strap $n at y $y joins $hit trunks"}
     rect m4 $sx0 [expr {$y - 0.2}] $sx1 [expr {$y + 0.2}]
 }
+# add the pins of their own
 foreach pn $pins {
     foreach {n xs y} $pn break
     set x [xres $xs "pin $n"]
     lappend TRK [list $n [expr {$x - 0.2}] [expr {$x + 0.2}] [expr {$y - 0.6}] [expr {$y + 0.6}]]
 }
+# keep trunks of other nets 1.2 um from a bottom plate
 foreach {cn cv} [array get CAPS] {
     foreach {ctop cbot b t} $cv break
     foreach {bx0 by0 bx1 by1} $b break
@@ -437,6 +448,7 @@ foreach {cn cv} [array get CAPS] {
         }
     }
 }
+# check the trunks' spacing and draw them
 for {set i 0} {$i < [llength $TRK]} {incr i} {
     foreach {n x0 x1 y0 y1} [lindex $TRK $i] break
     for {set j [expr {$i + 1}]} {$j < [llength $TRK]} {incr j} {
@@ -447,7 +459,7 @@ for {set i 0} {$i < [llength $TRK]} {incr i} {
     }
     rect m3 $x0 $y0 $x1 $y1
 }
-# rails, after the trunks drew them out; no two nets may touch
+# draw the rails, after the trunks drew them out; no two nets may touch
 foreach r $RAILS {
     foreach {rg n x0 x1 y} $r break
     rect m2 $x0 [expr {$y - $RW/2}] $x1 [expr {$y + $RW/2}]
@@ -465,7 +477,7 @@ if {[info exists ::env(LAYOUT_RAILS)]} {
     foreach r $RAILS {puts [format "rail %-3s %-7s %7.2f .. %7.2f  y %7.2f" {*}$r]}
 }
 
-# ---- Port labels on the trunks' top ends ------------------------------------------------------
+# ---- label the ports on the trunks' top ends -----------------------------------------------------
 foreach p $ports {
     set t [lsearch -inline -index 0 $TRK $p]
     if {$t eq ""} {puts stderr "$cell.tcl: port $p has no trunk to carry its label"; continue}
@@ -475,6 +487,7 @@ foreach p $ports {
     label $p c m3
 }
 
+# print the block's size, run the full DRC if asked, write the layout
 select top cell
 set bb [select bbox]
 puts [format "$cell: %.2f x %.2f um" [i2um [expr {[lindex $bb 2] - [lindex $bb 0]}]] [i2um [expr {[lindex $bb 3] - [lindex $bb 1]}]]]

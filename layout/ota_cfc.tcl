@@ -1,31 +1,11 @@
-# ota_cfc layout: the complementary folded-cascode op-amp drawn in Magic by script (hand-written).
-# Run by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_cfc.tcl
-# writes build/layout/ota_cfc.gds (and the .mag cells beside it). LAYOUT_DRC=1 in the environment
-# also runs Magic's full DRC and prints its findings; LAYOUT_RAILS=1 lists every rail (to place trunks).
-#
-# Every transistor is drawn by the kit's own device procedure (sky130::sky130_fd_pr__*_draw, one
-# diffusion an "island", no guard ring, gate contacts on top only), in a cell of its own, placed by its
-# origin. A group of rows sits in one guard ring (the kit's sky130::subconn_guard_draw, a p-tap ring,
-# for nfets; sky130::nwell_draw, an n-well with an n-tap ring, for pfets). Wires are straight boxes
-# and Magic's contact types:
-#   m1 vertical    each source/drain strip down to its net's rail, each gate contact up to its rail
-#   m2 horizontal  rails: a row's strip rails below it, its gate rails above it
-#   m3 vertical    trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
-#                  own net); the supply trunks run over the rings' sides
-#   m4 horizontal  straps joining trunks of one net that lie in different columns
-# Port labels are on the m3 trunks of the top cell.
-#
-# To follow a schematic change: edit the device table, the islands' finger patterns, the trunks and
-# straps. The script stops when a device's fingers in the patterns differ from its dnf, when a dummy
-# is not shorted, when two groups, two rails or two trunks of different nets come too near, or when a
-# trunk or strap finds nothing of its net.
+# ota_cfc layout: the folded-cascode op-amp by script
 
+# name the block and its output folder (LAYOUT_OUT overrides it)
 set cell ota_cfc
 set outdir build/layout
 if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 
-# ---- Devices (xschem/ota_cfc.sch; the reasons for the sizes are there) ---------------------------
+# ---- list the devices (xschem/ota_cfc.sch; the reasons for the sizes are there) ------------------
 # W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn, W/dnf
 # wide each, in parallel (netgen merges them). MN1/MN2 are drawn as four 7.5 um fingers (the
 # schematic's 15 um fingers split in two, the same model W bin, 7..100 um) so that each pair is
@@ -55,7 +35,7 @@ set devices {
 }
 set ports {inp inn out fold_a fold_b vbn vbp vcn vcp vdd vss}
 
-# ---- Floorplan ---------------------------------------------------------------------------------
+# ---- plan the groups -----------------------------------------------------------------------------
 # {NAME RING RINGNET X Y ROWS}: a group of rows in one guard ring.
 #   RING ptap: a p-tap ring (nfets); nwell: an n-well with an n-tap ring (pfets). RINGNET ties the
 #   ring: every rail of that net in the group reaches over the ring's left and right sides.
@@ -104,7 +84,7 @@ set floorplan {
     }}
 }
 
-# Trunks (m3, vertical): {NET X GROUPS ?WIDTH?}. X: um, or G.l / G.r (a ring's side) with an offset
+# Join each net's rails by trunks (m3, vertical): {NET X GROUPS ?WIDTH?}. X: um, or G.l / G.r (a ring's side) with an offset
 # (P.l+3.5). The rails of NET in GROUPS are drawn out to the trunk where they fall short of it.
 # The first trunk of a port carries its label.
 set trunks {
@@ -135,7 +115,7 @@ set trunks {
     {qa     12.0   N2}
     {qb     12.7   N2}
 }
-# Straps (m4, horizontal): {NET Y X0 X1}, a via3 to each trunk of NET that they cross.
+# Join trunks in different columns by straps (m4, horizontal): {NET Y X0 X1}, a via3 to each trunk of NET that they cross.
 set straps {
     {bfa    -37.4  9.3  25.8}
     {bfb    -38.2  10.0 26.5}
@@ -143,9 +123,9 @@ set straps {
     {vss    -57.0  16.6 19.5}
 }
 
-# Rail order in every row: the A side, then the rest (supplies, tails, biases), then the B side, so
+# Order the rails in every row: the A side, then the rest (supplies, tails, biases), then the B side, so
 # that a quiet rail lies between the two halves of every pair of nets.
 set railorder {inp mir fold_a bfa qa * qb fold_b bfb out inn}
 
-# ---- Draw (layout/draw.tcl) -------------------------------------------------------------------
+# ---- draw the block (layout/draw.tcl) ------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]

@@ -1,6 +1,4 @@
-"""Generates docs/CELL_layout.png (ota_cfc, ddsb_bias): a plot of a drawn block's layout
-(build/layout/CELL.gds) in the kit's KLayout colours, with the implant and marker layers hidden. Run by
-`make layout-png` with $PYTHON_EXE (the Python that has the klayout module)."""
+"""Plot of a drawn block's layout."""
 import os
 import struct
 import sys
@@ -17,6 +15,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (
 def main(gds, png, pixels=700):
     if not os.path.isfile(gds):
         sys.exit(f"plot.py: no layout {gds}")
+    # load the layout in the kit's colours, only the drawn layers visible
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -28,6 +27,7 @@ def main(gds, png, pixels=700):
         shown += node.visible
     if not shown:
         sys.exit("plot.py: none of the drawn layers is in the layout")
+    # draw the whole block on white, fitted to the width, and mark the PNG as generated
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -43,11 +43,13 @@ def main(gds, png, pixels=700):
 
 def mark_generated(png, text):
     """Put a tEXt chunk (Comment) saying how the PNG was made right after its header chunk."""
+    # find the end of the header chunk
     with open(png, "rb") as f:
         data = f.read()
     if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
         sys.exit(f"plot.py: {png} is not a PNG")
     end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
+    # insert the comment chunk with its length and CRC
     body = b"tEXt" + b"Comment\0" + text.encode("latin-1")
     chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body) & 0xFFFFFFFF)
     with open(png, "wb") as f:

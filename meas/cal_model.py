@@ -1,8 +1,4 @@
-"""cal_model: offset after calibration, by the controller's search on the model
-
-Run as a command bench (`python3 -m meas.cal_model`, once for each corner and sample). Formulas
-and the runs are in docs/model.md.
-"""
+"""cal_model: offset after calibration, by the controller's search on the model."""
 
 import os
 import re

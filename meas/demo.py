@@ -1,8 +1,4 @@
-"""demo: the channel at typical. Calibrates from a supply ramp, then integrates a 10 mV DC input.
-
-Runs the calibrate bench at tt through the sign-off command (`signoff sim`), prints its figures, and
-plots the run's vout and trim code to build/demo/demo.png. Usage: python3 -m meas.demo
-"""
+"""demo: the channel at typical, calibrating and integrating."""
 
 import subprocess
 import sys
@@ -53,12 +49,14 @@ def plot(path, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # read the wave and keep what was simulated
     time, vout, done, codes = read_wave(path)
     # the file runs on past the simulation's end, with zeros: keep what was simulated
     first = next((t for t, d in zip(time, done) if d), None)
     if first is not None:
         keep = [t < first + AFTER_DONE - 1e-6 for t in time]
         time, vout, done, codes = ([x for x, k in zip(column, keep) if k] for column in (time, vout, done, codes))
+    # draw vout above the trim code, done marked
     ms = [t * 1e3 for t in time]
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
     top.plot(ms, vout, lw=0.6)
@@ -78,10 +76,12 @@ def plot(path, png):
 
 
 def main():
+    # run the calibrate bench at tt
     run = subprocess.run(["signoff", "sim", "signoff/ullint.toml", "calibrate", "--corner", "tt", "--samples", "0",
                           "--out", str(OUT)], text=True)
     if run.returncode != 0:
         sys.exit("the calibrate bench failed")
+    # plot its wave
     plot(WAVE, OUT / "demo.png")
     print(f"plot: {OUT / 'demo.png'}")
 

@@ -1,8 +1,4 @@
-"""logic: the controller's self-checking bench around the model, every case and the reset test
-
-Run as a command bench (`python3 -m meas.logic`); what the bench checks and its cases are in
-docs/notes.md (Logic bench).
-"""
+"""logic: the controller's self-checking bench around the model."""
 
 import os
 import re
@@ -200,12 +196,14 @@ def run_cases(image, cases):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+    # build the bench and run every case and the reset test
     try:
         image = build(folder)
         total, report = run_cases(image, CASES + [RESET])
     except LogicError as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
+    # print the report, then the totals
     print("\n".join(report))
     for name in ("failures", "checks", "unknown_outputs"):
         print(f"{name} = {total[name]}")

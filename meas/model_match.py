@@ -1,8 +1,4 @@
-"""model_match: the real-number model against the transistors
-
-Run as a command bench (`python3 -m meas.model_match`, once for each corner). Formulas and the
-runs' sequences are in docs/model.md.
-"""
+"""model_match: the real-number model against the transistors."""
 
 import os
 import subprocess

@@ -1,19 +1,4 @@
-"""noise: input-referred noise of one integrator sample, an estimate.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an
-estimate from two parts, and is printed as such:
-
-  v_in^2 = 2 k T / Cs  +  v_sum^2
-
-- 2kT/Cs: the switches' thermal noise sampled on Cs, once at the end of p1 and once at the end of p2.
-- v_sum: the summing node's noise in the charge-transfer loop from the op-amp and its bias generator,
-  from .noise integrated over F_LOW..F_HIGH. When p2 opens, Cs leaves with the charge Cs v_sum,
-  which enters Ci as the signal's charge Cs (vin - vcm) does: v_sum is therefore already referred to
-  the input.
-
-Run as a command bench: writes a deck in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-runs ngspice, prints "noise_uv = ...", and exits non-zero if anything fails.
-"""
+"""noise: input-referred noise of one integrator sample, an estimate."""
 
 import math
 import os
@@ -83,6 +68,7 @@ def estimate_uv(amp_sum_v, temp_c, cs=CS):
 
 
 def main():
+    # write the .noise deck around the corner's header and netlist, and run it
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -91,6 +77,7 @@ def main():
     (folder / "noise.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
         sys.exit(f"ngspice failed on {deck}; see noise.log")
+    # add the summing node's noise to the switches' kT/C
     amp_sum = read_value(done.stdout, "onoise_total")
     temp = float(os.environ["SIGNOFF_TEMP"])
     print(f"amp_uv = {1e6 * amp_sum:.4g}")

@@ -1,24 +1,4 @@
-"""offset_dc: the figures of the DC offset deck (benches/offset_dc.sp), from its log.
-
-The deck prints os_code_NN_mv = vout - vcm (mV) for every trim code NN = 00..63 with the integrator
-in unity feedback, input shorted; then os_points = 64. With os(c) those 64 offsets:
-
-  offset_pre_mv = (os(31) + os(32)) / 2            offset with the DAC's level at zero (offset binary)
-  step_mv       = (os(63) - os(0)) / 63            mean step, signed as measured
-  DNL(k)        = (os(k) - os(k-1)) / step - 1     k = 1..63, in LSB of the sample's mean step
-  INL(k)        = (os(k) - os(0)) / step - k       k = 0..63, against the line through the end codes
-  dnl_max_lsb, inl_max_lsb = the largest |DNL|, |INL|
-  range_lo_mv   = os(0) - offset_pre_mv,  range_hi_mv = os(63) - offset_pre_mv
-  reach_mv      = min(-min(os(0), os(63)), max(os(0), os(63)))
-                  the nearer end of the trim range seen from zero offset: negative when both ends
-                  have the same sign, i.e. no code can cancel the offset.
-Also printed: step_mid_mv = os(32) - os(31), the step at mid-scale, and dnl_code, the code k whose
-transition from k-1 holds the largest |DNL|.
-
-Run as the bench's post script: reads run.log in $SIGNOFF_DIR, prints "name = value" lines, and
-exits non-zero when the log is missing, garbled or incomplete, or when an operating point came
-from ngspice's transient fallback ("Transient op started"), which is not a DC solution.
-"""
+"""offset_dc: the trim DAC's figures from the DC offset deck's log."""
 
 import math
 import os
@@ -85,6 +65,7 @@ def figures(os_mv):
 
 
 def main():
+    # read the deck's log and print the DAC's figures
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     try:
         values = figures(read_offsets(log.read_text()))

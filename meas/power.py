@@ -1,43 +1,4 @@
-"""power: average supply power of the channel at 50 kS/s, bench reference excluded (the power rows).
-
-Run as a command bench (`python3 -m meas.power`, once for each corner and sample). It writes two
-decks in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs them as two ngspice
-processes at once, one thread each:
-
-  analog.sp  the analog level (spice/ullint_analog.spice) with the controller through d_cosim
-             (spice/ctrl_cosim.spice, build/ctrl/ullint_ctrl.vvp), as in the channel benches;
-             normal mode (cal_en = 0), vin = vcm + 10 mV, 2 pF on vout. I_analog is the average
-             of the analog supply over ten whole samples, cycles 4 to 13.
-  logic.sp   the controller as the kit's cells (build/ctrl/ullint_ctrl_gates.spice) alone, on its
-             own supply, each output that reaches a switch driver or a trim inverter in
-             ullint_analog loading one kit inv_1, as there (done and vout_valid drive nothing in
-             the channel). I_logic is its supply's average over cycle 2, the first normal sample.
-
-Both runs: the corner's vdd, the clock (2 MHz, 2 ns edges) and rst_n through 1 kohm; rst_n rises
-at 0.6 us, between clock edges; cycle 0 (bias start) begins at the third rising edge after it
-(1.75 us), cycle 1 is the biased reset, normal cycles follow.
-
-  power_analog_uw = vdd I_analog,  power_logic_uw = vdd I_logic,  power_uw = the sum.
-
-The step control of logic.sp. At ngspice's default control (reltol 1e-3, chgtol 1e-14, trtol 7,
-the largest step the print step) the kit flip-flops take wrong states: steps of 0.5 to 1.2 ns
-within the clock's 2 ns edge carry the clock root and the flip-flops' own clock inverters
-through their whole transition in one step, and the solution lands in the other state of a
-latch (docs/notes.md, power bench). chgtol 1e-15 with trtol 1 fixes it at 2.3 times this run's
-cost (17.7 against 7.6 minutes at tt). Here the default control is kept and a source that drives nothing but a resistor puts
-breakpoints every 0.5 ns from 0.5 ns before to 0.5 ns after each clock edge (ramp ends
-included): ngspice starts its step afresh at each breakpoint (a tenth of the interval, then
-doubling), so no step inside an edge exceeds about 0.25 ns, and the quiet rest of the clock
-period keeps the default control's long steps.
-
-The sequence of logic.sp is checked against the controller's timing table (expected_outputs of
-rtl/ctrl_timing.py) in the middle of every tick from before the reset release to the end of the
-averaged sample: levels above 0.9 vdd are 1, below 0.1 vdd 0, anything between is wrong. Printed
-with the powers: p2_us, bias_us, rst_us, p1_us (the time that p2, bp_en, rst_int and p1 are above
-vdd/2 in the averaged sample: 1.5, 2.5, 0 and 16 us by the table) and sequence_errors. The
-analog run's d_cosim sequence in its window is checked the same way. A wrong sequence, a failed
-ngspice run, or any missing or garbled input exits non-zero.
-"""
+"""power: average supply power of the channel."""
 
 import math
 import os
@@ -390,10 +351,12 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         sys.exit(f"meas.power runs as signoff's command bench: {error} is missing or not a number")
+    # check the controller's builds
     for need in (VVP, GATES):
         if not need.is_file():
             sys.exit(f"meas.power: {need} is missing (make rtl)")
     try:
+        # write both decks, the Icarus image linked into the run folder
         image = folder / "ullint_ctrl.vvp"
         image.unlink(missing_ok=True)
         image.symlink_to(VVP)
@@ -402,6 +365,7 @@ def main():
         (folder / "logic.sp").write_text(logic_deck(header, netlist))
         for name in ("analog.txt", "logic.txt"):
             (folder / name).unlink(missing_ok=True)
+        # run both at once; any failed run stops the bench
         runs = run_both(folder, ["analog", "logic"])
         timing = []
         for name, (text, code, wall, cpu) in runs.items():
@@ -411,11 +375,13 @@ def main():
         (folder / "timing.txt").write_text("\n".join(timing) + "\n")
         print("meas.power: " + "; ".join(timing), file=sys.stderr)
 
+        # check both sequences against the timing table
         logic = read_columns(folder / "logic.txt")
         bad = sequence_errors(logic, vdd, LOGIC_CYCLE)
         analog = read_columns(folder / "analog.txt")
         bad_analog = sequence_errors(analog, vdd, ANALOG_CYCLES[-1], ANALOG_CYCLES[0],
                                      names=("p1", "p2", "rst_int", "bp_en", "bn_en"))
+        # average each supply over its window
         t_from = T_CYCLE0 + LOGIC_CYCLE * SAMPLE
         logic_uw = supply_uw(logic, "vaml", vdd, t_from, t_from + SAMPLE)
         a_from = T_CYCLE0 + ANALOG_CYCLES[0] * SAMPLE
@@ -423,6 +389,7 @@ def main():
         figures = powers(analog_uw, logic_uw) | sample_figures(logic, vdd, LOGIC_CYCLE)
     except (PowerError, OSError) as error:
         sys.exit(f"meas.power: {error}")
+    # print the first wrong levels, the figures, and refuse a wrong sequence
     for cycle, tick, name, volts, want in (bad + bad_analog)[:20]:
         print(f"meas.power: cycle {cycle} tick {tick}: {name} = {volts:.3f} V, the table wants {want}", file=sys.stderr)
     for key in ("power_uw", "power_analog_uw", "power_logic_uw", "p2_us", "bias_us", "rst_us", "p1_us"):

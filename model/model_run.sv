@@ -46,9 +46,10 @@ module model_run;
 
   initial begin
     int cycles;
+    // read the parameters
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model_run: +params=FILE is missing");
     dut.load(params);
-    // ramp: normal mode, vin = vcm + vdc, n_max transfers
+    // run the ramp (+ramp): normal mode, vin = vcm + vdc, n_max transfers
     if ($test$plusargs("ramp")) begin
         if (!$value$plusargs("vdc_uv=%d", vdc_uv)) $fatal(1, "model_run: +vdc_uv=N is missing");
         if (!$value$plusargs("transfers=%d", n_max)) $fatal(1, "model_run: +transfers=N is missing");
@@ -58,14 +59,14 @@ module model_run;
         wait (n_out == n_max);
         #(TCLK);
     end
-    // cal: the search from reset, input shorted inside
+    // run the search from reset (+cal), input shorted inside
     else if ($test$plusargs("cal")) begin
         calibrate(cycles);
         $display("cal_cycles = %0d", cycles);
         $display("trim_code = %0d", trim);
         $display("offset_cal_mv = %.6f", 1e3 * dut.offset_at(trim));
     end
-    // span: the search over planted offsets lo..hi (mV), the sample's code levels kept
+    // run the search over planted offsets lo..hi mV (+span), the sample's code levels kept
     else if ($test$plusargs("span")) begin
         if (!$value$plusargs("lo_mv=%f", lo_mv) || !$value$plusargs("hi_mv=%f", hi_mv) ||
             !$value$plusargs("step_mv=%f", step_mv))

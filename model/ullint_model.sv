@@ -13,7 +13,7 @@ module ullint_model (
     output logic       vout_valid
 );
 
-  // ---- parameters of one corner and die (defaults: the nominal design; load() sets them) -------
+  // ---- hold the parameters of one corner and die (defaults: the nominal design; load() sets them) ---
   real g = 0.25;          // charge gain per transfer, Cs/Ci
   real d0 = 0.0;          // vout step per transfer at code_ref, input shorted, vout at vcm (V)
   real d1 = 0.0;          // vout step per transfer per volt of vout - vcm (finite gain, leakage)
@@ -27,12 +27,12 @@ module ullint_model (
 
   initial for (int c = 0; c < 64; c++) lev[c] = (real'(c) - 31.5) * 0.5e-3;
 
-  // ---- the controller, as built ----------------------------------------------------------------
+  // ---- instantiate the controller, as built -----------------------------------------------------
   logic cmp = 1'b0;
   logic p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe;
   ullint_ctrl u_ctrl (.*);
 
-  // ---- the integrator law ----------------------------------------------------------------------
+  // ---- apply the integrator law -----------------------------------------------------------------
   //   vout[n+1] = vout[n] + g (vin - vcm) + d0(code) + d1 (vout[n] - vcm)
   //   d0(code)  = d0 + g (lev[code] - lev[code_ref])       offset moved by the trim level
   real vo = 0.8;          // the integrator's output, held between transfers
@@ -53,7 +53,7 @@ module ullint_model (
   // transfer Cs's charge when S3 closes (the loop settles within the transfer)
   always @(posedge p2) vo = clip(vo + g * qs + d0_at(trim) + d1 * (vo - vcm));
 
-  // reset: unity feedback puts vout at vcm plus the offset at the present code
+  // reset vout: unity feedback puts it at vcm plus the offset at the present code
   always @(posedge rst_int) vo = clip(vcm + vrst + (lev[trim] - lev[code_ref]));
   always @(negedge rst_n) vo = vcm;
 
@@ -67,12 +67,12 @@ module ullint_model (
   // drive vout only while it is valid; outside that window it is not a settled output
   assign vout = vout_valid ? vo : 0.0 / 0.0;
 
-  // ---- input-referred offset at a code: d0(code) / g --------------------------------------------
+  // ---- refer the offset at a code to the input: d0(code) / g ------------------------------------
   function automatic real offset_at(input logic [5:0] c);
     return d0_at(c) / g;
   endfunction
 
-  // ---- parameters from a file: one "name value" a line, lev_NN for the code levels ---------------
+  // ---- read the parameters from a file: one "name value" a line, lev_NN for the code levels -----
   task automatic load(input string path);
     int fd, n, c;
     string name, line, digits;

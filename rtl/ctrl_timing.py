@@ -1,7 +1,4 @@
-"""ullint_ctrl timing table.
-
-The one written copy of rtl/ullint_ctrl.sv's timing; docs/notes.md (Timing table) says what reads it.
-"""
+"""ullint_ctrl timing table."""
 
 TICK = 500e-9              # s, one clk period
 TICK_NS = 500              # the same in ns, for exact edge times
@@ -61,6 +58,7 @@ def parse_table(text, cal_mode):
     return kinds, {name: _ticks(cell) for name, cell in cal_mode.items()}
 
 
+# read the table once, at import
 WINDOWS, CAL_WINDOWS = parse_table(TABLE, CAL_MODE)
 KINDS = tuple(WINDOWS)
 SWITCHED = tuple(WINDOWS["normal"])       # the outputs that the table gives tick by tick

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Check of the controller's kit-cell netlist in ngspice against its timing table.
-
-Generates a deck in DIR/gates_check/ that runs ullint_ctrl_gates (DIR/ullint_ctrl_gates.spice) with
-the kit's models (typical, 1.8 V, 27 C): clk and inputs through 1 kohm with 2 ns edges, a kit
-inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output as the switch drivers load
-it, rst_n released, cal_en = 0, a clr request in cycle 2. Every output is compared in the middle
-of every tick with the timing table (expected_outputs of rtl/ctrl_timing.py); the run prints the
-mismatches, the run time per 20 us sample and the controller's average supply current and power
-over a normal cycle.
-A run of the default 4 cycles takes about 25 minutes on one core (about 6 minutes of analysis per
-20 us sample, 1.5 minutes to expand the netlist, 2.3 GB of memory).
-
-usage: gates_check.py [--dir build/ctrl] [--pdk-root $PDK_ROOT]
-"""
+"""Check of the controller's kit-cell netlist in ngspice against its timing table."""
 import argparse
 import os
 import re
@@ -128,6 +115,7 @@ def main(argv=None):
     ap.add_argument("--work", default="gates_check", help="run folder under DIR")
     args = ap.parse_args(argv)
 
+    # find the kit-cell netlist and the kit's cells
     gates = os.path.abspath(os.path.join(args.dir, "ullint_ctrl_gates.spice"))
     if not os.path.isfile(gates):
         print(f"gates_check: {gates} missing (make rtl)", file=sys.stderr)
@@ -137,6 +125,7 @@ def main(argv=None):
     work = os.path.abspath(os.path.join(args.dir, args.work))
     os.makedirs(work, exist_ok=True)
 
+    # time the release, the clr request and the measured sample; write the deck
     vdd = 1.8
     cycles = args.cycles
     t_rel = 1.1e-6                     # rst_n rises between clock edges
@@ -160,6 +149,7 @@ def main(argv=None):
     if os.path.exists(data):
         os.remove(data)
 
+    # run ngspice and read its measurements
     start = time.time()
     run = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, cwd=work)
     wall = time.time() - start
@@ -175,6 +165,7 @@ def main(argv=None):
         print("gates_check: measurements missing from the ngspice log", file=sys.stderr)
         return 1
 
+    # compare every output with the timing table, then print the figures
     rows = read_wrdata(data, OUTPUTS)
     bad = compare(rows, t0, cycles, vdd, cal_en=0, clr_cycles=(3,))
     for n, k, name, v, want in bad[:20]:

@@ -1,6 +1,4 @@
-"""The timing table (rtl/ctrl_timing.py) and the benches' control sources drawn from it
-(benches/controls.py): known corners of short sequences, the hand-written sources they replace,
-an ngspice run of a generated file, and the failures on a wrong kind, control or deck."""
+"""The timing table and the benches' control sources."""
 
 import re
 import shutil

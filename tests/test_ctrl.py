@@ -1,8 +1,4 @@
-"""Tests of the controller ullint_ctrl: the logic bench around the model (meas/logic.py,
-model/logic_tb.sv) on the synthesised kit-cell netlist, the builds of rtl/rtl.mk, the kit-cell
-SPICE netlist, and the d_cosim model in ngspice. The bench's runs on the RTL, its reader and the
-slips it catches are tested in tests/test_logic.py.
-"""
+"""The controller: its builds, kit-cell netlist and d_cosim model."""
 import json
 import os
 import re

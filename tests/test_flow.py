@@ -1,4 +1,4 @@
-"""meas.flow: its readers of the flow's route reports and of the timing runs, on typed-in excerpts."""
+"""meas.flow: its readers of the flow's reports and timing runs."""
 
 import shutil
 from pathlib import Path

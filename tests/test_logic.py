@@ -1,6 +1,4 @@
-"""meas.logic and the bench around the model (model/logic_tb.sv): the reader on typed-in outputs,
-the generated timing table, the command on the RTL, and slips in copies of the RTL that it must
-catch."""
+"""meas.logic and the logic bench around the model."""
 
 import os
 import subprocess

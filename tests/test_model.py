@@ -1,5 +1,4 @@
-"""Tests of the real-number model (model/ullint_model.sv, model/model_run.sv) and of the model's
-measurements (meas/model_match.py, meas/cal_model.py)."""
+"""The real-number model and its measurements."""
 import math
 import subprocess
 

@@ -1,4 +1,4 @@
-"""meas.noise: the estimate's arithmetic and its reading of an ngspice log."""
+"""meas.noise: the estimate's arithmetic and its log reader."""
 
 import math
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""meas.offset_dc: the DAC's figures from the 64 offsets, and its reading of the deck's log."""
+"""meas.offset_dc: the DAC's figures and its log reader."""
 
 import os
 import subprocess

@@ -1,4 +1,4 @@
-"""meas.plots: its reading of the settle and gain runs and the settling time it draws."""
+"""meas.plots: its readers and the settling time it draws."""
 
 from pathlib import Path
 

@@ -1,5 +1,4 @@
-"""meas.power: its averages, pulse widths and sequence check on signals with known answers, its
-reading of ngspice's waveform files, its decks, and its failures."""
+"""meas.power: averages, pulse widths, sequence check, readers and decks."""
 
 import os
 import subprocess

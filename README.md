@@ -134,4 +134,4 @@ caught by LVS, the offset search's comparator sense reversed, caught by logic_be
 | model/ | the real-number model (ullint_model, with the controller inside), its runs, and the logic bench (logic_tb, run by meas/logic.py) |
 | tests/ | pytest: measurement code, the logic bench and the controller (kit-cell netlist, builds); inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the open items; design.toml (design runs only, never in CI) |
-| docs/ | notes.md (design failures, attempts, the crossings table, run times), review.md (review table), plots.md (each PNG's generator and run), the PNGs |
+| docs/ | datasheet.md, model.md (the real-number model), design.md (what each source file does), benches.md (each bench: what it holds, how its figures are computed, its cost), notes.md (design failures, attempts, the crossings table, run times), review.md (review table), plots.md (each PNG's generator and run), the PNGs |

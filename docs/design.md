@@ -1,7 +1,8 @@
 # Design notes by file
 
 What each source file does and why, moved out of the files' headers so that each begins with
-its title. The datasheet (docs/datasheet.md) has the pins, the timing and the operation.
+its title. The datasheet (docs/datasheet.md) has the pins, the timing and the operation;
+docs/benches.md has the benches, their figures and the measurement code.
 
 ## rtl/ullint_ctrl.sv
 
@@ -138,3 +139,173 @@ ullint_ctrl builds, included by the top Makefile. `make rtl` writes into $(CTRL_
 `make rtl-gates-check` runs the kit-cell netlist in ngspice against the timing table and prints
 its supply current (about 25 minutes on one core).
 ```
+
+## rtl/ctrl_timing.py
+
+ullint_ctrl timing table: the one written copy of rtl/ullint_ctrl.sv's timing; docs/notes.md
+(Timing table) says what reads it.
+
+## rtl/synth.tcl
+
+Synthesis of ullint_ctrl to the kit's cells (sky130_fd_sc_hd, typical Liberty), for the
+controller's kit-cell netlist (build/ctrl/ullint_ctrl_gates.spice, written from the JSON by
+rtl/gates2spice.py). Run by rtl/rtl.mk: `yosys -c rtl/synth.tcl`, with
+
+    CTRL_LIB  the Liberty file
+    CTRL_SRC  the RTL files, space separated
+    CTRL_OUT  the output folder
+
+It writes ullint_ctrl_syn_stat.txt (cell count and area), ullint_ctrl_syn.json and
+ullint_ctrl_syn.v into CTRL_OUT.
+
+## rtl/gates2spice.py
+
+Generates build/ctrl/ullint_ctrl_gates.spice: the controller as the kit's cells. Reads the Yosys
+netlist of ullint_ctrl (write_json, mapped to sky130_fd_sc_hd by rtl/synth.tcl) and writes
+`.subckt ullint_ctrl_gates` with one X line per kit cell, pins in the order of the kit's SPICE
+subcircuits (VPWR and VPB on vdd, VGND and VNB on vss). The kit cells that it uses follow, copied
+unchanged from the kit's SPICE file, so the netlist needs only the device models.
+
+    usage: gates2spice.py NETLIST.json KIT_CELLS.spice OUT.spice
+
+## rtl/gates_check.py
+
+Check of the controller's kit-cell netlist in ngspice against its timing table (`make
+rtl-gates-check`). Generates a deck in DIR/gates_check/ that runs ullint_ctrl_gates
+(DIR/ullint_ctrl_gates.spice) with the kit's models (typical, 1.8 V, 27 C): clk and inputs through
+1 kohm with 2 ns edges, a kit inverter (sky130_fd_sc_hd__inv_1, on its own supply) on every output
+as the switch drivers load it, rst_n released, cal_en = 0, a clr request in cycle 2. Every output is
+compared in the middle of every tick with the timing table (expected_outputs of
+rtl/ctrl_timing.py); the run prints the mismatches, the run time per 20 us sample and the
+controller's average supply current and power over a normal cycle. A run of the default 4 cycles
+takes about 25 minutes on one core (about 6 minutes of analysis per 20 us sample, 1.5 minutes to
+expand the netlist, 2.3 GB of memory).
+
+    usage: gates_check.py [--dir build/ctrl] [--pdk-root $PDK_ROOT]
+
+## benches/controls.py
+
+Writes a bench's control sources from the controller's timing table (rtl/ctrl_timing.py) and the
+deck's own `* cycles:` and `* controls:` lines (`make controls`: OUT is
+build/benches/BENCH_controls.spice). What each bench does with them is in docs/benches.md.
+
+    usage: controls.py DECK OUT
+
+## layout/draw.tcl
+
+Drawing procedures and the drawing itself, shared by the block scripts layout/ota_cfc.tcl and
+layout/ddsb_bias.tcl (hand-written). A block script sets its tables (cell, outdir, devices, groups,
+trunks, railorder, and where it has them straps, pins, caps, capplan, bare) and then sources this
+file, which draws the block and writes build/layout/CELL.gds; the block scripts' sections below say
+how a block is drawn.
+
+## layout/ota_cfc.tcl
+
+```
+ota_cfc layout: the complementary folded-cascode op-amp drawn in Magic by script (hand-written).
+Run by `make layout`:
+  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_cfc.tcl
+writes build/layout/ota_cfc.gds (and the .mag cells beside it). LAYOUT_DRC=1 in the environment
+also runs Magic's full DRC and prints its findings; LAYOUT_RAILS=1 lists every rail (to place trunks).
+
+Every transistor is drawn by the kit's own device procedure (sky130::sky130_fd_pr__*_draw, one
+diffusion an "island", no guard ring, gate contacts on top only), in a cell of its own, placed by its
+origin. A group of rows sits in one guard ring (the kit's sky130::subconn_guard_draw, a p-tap ring,
+for nfets; sky130::nwell_draw, an n-well with an n-tap ring, for pfets). Wires are straight boxes
+and Magic's contact types:
+  m1 vertical    each source/drain strip down to its net's rail, each gate contact up to its rail
+  m2 horizontal  rails: a row's strip rails below it, its gate rails above it
+  m3 vertical    trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
+                 own net); the supply trunks run over the rings' sides
+  m4 horizontal  straps joining trunks of one net that lie in different columns
+Port labels are on the m3 trunks of the top cell.
+
+To follow a schematic change: edit the device table, the islands' finger patterns, the trunks and
+straps. The script stops when a device's fingers in the patterns differ from its dnf, when a dummy
+is not shorted, when two groups, two rails or two trunks of different nets come too near, or when a
+trunk or strap finds nothing of its net.
+```
+
+## layout/ddsb_bias.tcl
+
+```
+ddsb_bias layout: the switched bias generator drawn in Magic by script (hand-written).
+Run by `make layout`:
+  magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ddsb_bias.tcl
+writes build/layout/ddsb_bias.gds (and its .mag cells, ddsb_bias*, beside it). LAYOUT_DRC=1 in the
+environment also runs Magic's full DRC and prints its findings (LAYOUT_DRCBOX=1 their boxes, in um);
+LAYOUT_RAILS=1 lists every rail.
+
+The same way of drawing as layout/ota_cfc.tcl: every transistor by the kit's own device procedure
+(sky130::sky130_fd_pr__*_draw, one diffusion an "island", no guard ring, gate contacts on top
+only), in a cell of its own, placed by its origin; a group of rows in one guard ring (a p-tap ring,
+sky130::subconn_guard_draw, for nfets; an n-well with an n-tap ring, sky130::nwell_draw, for
+pfets); straight wires of Magic's contact types:
+  m1 vertical    each source/drain strip down to its net's rail, each gate contact up to its rail
+  m2 horizontal  rails: a row's strip rails below it, its gate rails above it
+  m3 vertical    trunks joining the rails of one net (a via2 wherever a trunk crosses a rail of its
+                 own net); the supply trunks run over the rings' sides
+  m4             stubs from a trunk onto a capacitor's top plate (below)
+Added here: the two 1 pF MIM capacitors (the kit's sky130_fd_pr__cap_mim_m3_1_draw, w = l = 22.2,
+one cell placed twice). The kit fills m3 (the bottom plate, 24.06 x 22.6 um) and m4 (the top plate,
+and a strip on the right side where the bottom plate comes up through via3), so they sit below the
+transistors, out of the trunks' way: a trunk of a capacitor's bottom net runs on into its m3; a
+trunk of its top net stops 1.3 um short of it (capm.11: 1.34 um from the capm, which lies 0.2 um
+inside the bottom plate, to other m3) and goes on as an m4 stub (via3) onto the top plate; no other
+trunk comes within 1.2 um of a bottom plate.
+Strips of a net that joins only two series devices on one diffusion (cpx, cmx, cnx) are left bare.
+Ports are labelled on their m3 trunks in the top cell; bp_en_b, which no device takes, on a pin of
+its own.
+
+To follow a schematic change: edit the device table, the islands' finger patterns and the trunks
+(no m4 straps here: where a net's trunks lie in two columns, a row's rail joins them). The script
+stops when a device's fingers in the patterns differ from its dnf, when a dummy is not shorted, when
+two groups, two rails or two trunks of different nets come too near, when a trunk comes too near a
+capacitor of other nets, or when a trunk finds nothing of its net.
+```
+
+## layout/plot.py
+
+Generates docs/CELL_layout.png (ota_cfc, ddsb_bias): a plot of a drawn block's layout
+(build/layout/CELL.gds) in the kit's KLayout colours, with the implant and marker layers hidden. Run
+by `make layout-png` with $PYTHON_EXE (the Python that has the klayout module). Usage: plot.py
+LAYOUT.gds OUT.png.
+
+## Makefile
+
+    make build      netlists from the xschem leaves, the controller for d_cosim, the controller's
+                    gates, the layouts, the benches' control sources
+    make demo       the channel at typical: calibrates, integrates a DC input, prints results,
+                    writes a PNG
+    make check      the test command: build, pytest, signoff run on each configuration,
+                    signoff/pending
+    make crossings  each block's shortest bench at the supply, temperature and passives crossings
+                    (outside CI)
+    make power-ff   the power bench once at the fast corner (outside CI; the power rows are set at tt)
+    make flow       the controller through the stock OpenROAD flow to a routed block, timed
+                    (build/flow)
+    make plots      the datasheet's settling and gain curves at tt, ss and ff (docs/plots.md)
+
+## tests/
+
+- test_controls.py: the timing table (rtl/ctrl_timing.py) and the benches' control sources drawn
+  from it (benches/controls.py): known corners of short sequences, the hand-written sources they
+  replace, an ngspice run of a generated file, and the failures on a wrong kind, control or deck.
+- test_ctrl.py: the controller ullint_ctrl: the logic bench around the model (meas/logic.py,
+  model/logic_tb.sv) on the synthesised kit-cell netlist, the builds of rtl/rtl.mk, the kit-cell
+  SPICE netlist, and the d_cosim model in ngspice. The bench's runs on the RTL, its reader and the
+  slips it catches are tested in tests/test_logic.py.
+- test_logic.py: meas.logic and the bench around the model (model/logic_tb.sv): the reader on
+  typed-in outputs, the generated timing table, the command on the RTL, and slips in copies of the
+  RTL that it must catch.
+- test_model.py: the real-number model (model/ullint_model.sv, model/model_run.sv) and the model's
+  measurements (meas/model_match.py, meas/cal_model.py).
+- test_demo.py: meas.demo: its reading of the calibrate bench's wave file.
+- test_flow.py: meas.flow: its readers of the flow's route reports and of the timing runs, on
+  typed-in excerpts.
+- test_noise.py: meas.noise: the estimate's arithmetic and its reading of an ngspice log.
+- test_offset_dc.py: meas.offset_dc: the DAC's figures from the 64 offsets, and its reading of the
+  deck's log.
+- test_plots.py: meas.plots: its reading of the settle and gain runs and the settling time it draws.
+- test_power.py: meas.power: its averages, pulse widths and sequence check on signals with known
+  answers, its reading of ngspice's waveform files, its decks, and its failures.
