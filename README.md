@@ -1,5 +1,7 @@
 # ullint: duty-cycled switched-capacitor integrator on sky130
 
+Datasheet: [docs/datasheet.md](docs/datasheet.md) (pins, conditions, timing, operation, results, curves).
+
 ullint is a stray-insensitive switched-capacitor integrator IP for a loop-powered sensor transmitter
 on SKY130: 50 kS/s from one 1.8 V supply (1.62 to 1.98 V, -40 to 105 C), at most 22 uW on average,
 with double dynamic switching bias (the op-amp's P-side and N-side bias rails are pulled off between

@@ -328,11 +328,27 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   input. Calibration could not see it (the search's integrations are not strobed), so it stood as an
   offset after trim. Fix: the strobe only in decide cycles (rtl/ullint_ctrl.sv, rtl/ctrl_timing.py);
   model_match then 0.25% at tt and 0.10% at ss.
-- The transfer's offset is not the unity-feedback one: at tt, nominal, the offset_dc deck gives
-  +0.219 mV at code 32, a transfer -0.035 mV (-8.7 uV a step; model_match's block run). The
-  difference is the switches' charge injection, which a DC operating point can't see. So cal_model
-  takes d0 from a four-transfer run of each sample and the code levels from the DC deck; with the
-  DC offset alone the model would pick code 31 where the transistors pick 32.
+- cal_model takes d0 from a four-transfer run of each sample and the code levels from the DC deck
+  (below: the transfer's offset differs from the DC one by the switches' charge injection).
+
+### Transfer accuracy of the simulator (model_match, cal_model)
+- cal_model's d0 at tt (nominal devices, the four-transfer run) came out +21 uV a step at ngspice's
+  default tolerances, where the channel's calibrate bench implied about +5 uV and model_match's earlier
+  block run (driven by the d_cosim controller, whose clock edges force many more time points) -9 uV.
+  The same run with tighter control (a copy of cal_model's transfer.sp from run build/cm2-tt, by hand):
+  20 ns largest step +25 uV; gear -14 uV; reltol 1e-4 -60 uV; reltol 1e-5 -56.1 uV; gear with reltol
+  1e-4 -54.5 uV; gear with 1e-5 -56.2 uV. Cause: a transfer moves vout by tens of uV against 0.8 V,
+  below what the default reltol (1e-3) resolves in charge. Fix: model_match's and cal_model's runs use
+  gear with reltol 1e-4 (within 2 uV of the tightest, twice the time points). The channel benches
+  at the default control carry an error of that kind: the d_cosim-driven block run was 47 uV a step
+  off (0.19 mV referred to the input), so calibrate's decisions and residual_mv may be a few tenths
+  of a mV off at tt (not measured directly); function's gain ratio takes the difference of two input
+  signs, which cancels an offset-like error. Not changed there: at twice the time the six calibrate
+  runs would take about 140 of CI's 150 minutes of CPU, and the offset row is the model's (cal_model,
+  resolved).
+- The transfer's offset is not the unity-feedback one: resolved, at tt on nominal devices, a transfer
+  at code 32 gives -0.22 mV referred to the input where the DC deck gives +0.219 mV: the switches'
+  charge injection, which a DC operating point can't see.
 
 ### Benches
 - In ngspice's control language `>` and `<` redirect output, so `let x = a > b` cut the line and
