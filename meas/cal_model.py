@@ -8,6 +8,7 @@ from pathlib import Path
 
 from meas import offset_dc, power
 from meas.model_match import FIRST, VCM, ModelError, block_deck, run_model, settled
+from meas.signoff_env import command_env
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_DECK = ROOT / "benches/offset_dc.sp"
@@ -83,13 +84,8 @@ def run_deck(folder, name, text):
 
 
 def main():
+    folder, header, netlist, vdd = command_env("cal_model")
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"meas.cal_model runs as signoff's command bench: {error} is missing")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
         # measure the sample's offsets at every code, its transfer offset and its comparator's offset
         os_log = run_deck(folder, "offset_dc", compose(OFFSET_DECK, header, netlist))
         os_mv = offset_dc.read_offsets(os_log)

@@ -1,12 +1,12 @@
 """model_match: the real-number model against the transistors."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 from meas import power
 from meas.power import PowerError, VCM
+from meas.signoff_env import command_env
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -196,12 +196,7 @@ def read_values(text, prefix):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"meas.model_match runs as signoff's command bench: {error} is missing or not a number")
+    folder, header, netlist, vdd = command_env("model_match")
     try:
         # run the block run and the transistor ramp at once
         (folder / "block.sp").write_text(block_deck("block", header, netlist, BLOCK_U))

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from meas.signoff_env import command_env
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rtl"))
 from ctrl_timing import OUTPUTS, TICK, TICKS, expected_outputs  # noqa: E402  (the controller's timing table)
@@ -345,12 +347,7 @@ def run_both(folder, decks):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"meas.power runs as signoff's command bench: {error} is missing or not a number")
+    folder, header, netlist, vdd = command_env("power")
     # check the controller's builds
     for need in (VVP, GATES):
         if not need.is_file():

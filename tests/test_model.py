@@ -217,3 +217,20 @@ def test_nan_outside_valid(model):
     # the ramp mode prints vout at S3's opening, inside the valid window: never NaN
     v = values(model("g 0.25\n", "+ramp", "+vdc_uv=0", "+transfers=2"))
     assert not math.isnan(v["vout_2"])
+
+
+# ---- signoff's environment for command benches ----------------------------------------------------
+
+def test_command_env_reads_and_refuses(monkeypatch, tmp_path):
+    from meas.signoff_env import command_env
+    for k, v in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"),
+                 ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDD", "1.62")):
+        monkeypatch.setenv(k, v)
+    assert command_env("x") == (tmp_path, "h.spice", "n.spice", 1.62)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6.2")
+    with pytest.raises(SystemExit):
+        command_env("x")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(SystemExit):
+        command_env("x")
