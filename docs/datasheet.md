@@ -15,12 +15,13 @@ offset Vos with a 6-bit current DAC on the op-amp's folding nodes, judged by a S
 ## Features
 
 - 50 kS/s (2 MHz clock, 40 ticks a sample), one supply of 1.62 to 1.98 V, -40 to 105 C
-- average power 7.6 uW at 1.8 V, 27 C, logic included (limit 22 uW)
+- average power 7.5 uW at 1.8 V, 27 C, logic included (limit 22 uW)
 - stray-insensitive integrator: 1 pF sampling and 4 pF integrating MIM capacitors, transmission-gate
   switches, a reset T-switch
 - complementary folded-cascode op-amp, DC gain above 70 dB over a 0.5 to 1.1 V output, 2 pF load
-- offset calibration at power-up in 195 cycles (3.9 ms): input-referred offset after trim within
-  1.5 mV at every corner over mismatch (0.5 mV steps, +-15.75 mV range at 27 C)
+- offset calibration at power-up in 195 cycles (3.9 ms): input-referred offset after trim at most
+  0.61 mV over 20 mismatch seeds at each corner (the model; limit 1.5 mV); 0.5 mV trim steps,
+  +-15.75 mV range at 27 C
 - a valid flag for the next stage's sampling, a synchronous restart (`clr`) that keeps the trim
 
 ## Pins
@@ -98,7 +99,48 @@ at the end of cycle 1 and must be held until done.
 
 ## Results
 
-RESULTS
+All figures from one run: `bash .ci/run` (`make check`) in a fresh clone of commit ec6cb06 with an
+empty HOME, 2026-12-25, on 8 cores: `signoff run` on signoff/ota_cfc.toml, signoff/ddsb_bias.toml and
+signoff/ullint.toml, each **SIGNOFF PASS**. Corners: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and
+capacitors high; ff 1.98 V, 105 C, low. View: **extracted** means ota_cfc and ddsb_bias from their
+drawn layouts (Magic, kit rules), the other cells (trim DAC, switches, comparator, kit cells) from
+their schematics, which is what signoff calls "met on the schematic" (only the op-amp and its bias
+are drawn); **schematic** means no drawn cell is in the bench; **model** means the real-number model
+with parameters from transistor runs of the same corner and sample; **logic** means the controller's
+RTL or routed netlist. Mismatch: fixed seeds 1..N, the same seeds in every bench.
+
+| figure | condition | limit | tt | ss | ff | view, bench |
+|---|---|---|---|---|---|---|
+| average power, logic included, bench reference excluded | 50 kS/s, normal mode | <= 22 uW (stretch 12) | 7.48 uW (analog 6.41, logic 1.08) | | | extracted, `power` (analog level with the controller in d_cosim; the controller's kit cells alone, sequence checked) |
+| op-amp DC gain, least over vout 0.5 to 1.1 V | 2 pF | >= 60 dB | 73.3 | 72.1 | 70.3 | extracted, `gain` |
+| phase margin of the transfer loop | 2 pF | >= 60 deg | 85.3 | 90.6 | 83.3 | extracted, `loop` |
+| settling of a 0.2 V step to 0.1 %, from bias on | | <= 1000 ns | 743 | 840 | 745 | extracted, `settle` |
+| output droop after 17.5 us with the bias off | 105 C | <= 1 mV | 0.079 | 0.050 | 0.127 | extracted, `droop` (0.32 mV at ff, 1.62 V) |
+| gain ratio (step over (Cs/Ci)(vin - vcm)) | +-50 mV DC, whole channel | 0.98 to 1.02 | 0.99975 | 0.99984 | 0.99981 | extracted, `function` (RTL in d_cosim) |
+| calibration time from reset release | 2 seeds a corner | <= 220 cycles | 195.07 | 195.07 | 195.07 | extracted, `calibrate` (RTL in d_cosim) |
+| offset after calibration, worst of 20 seeds | input-referred, absolute | <= 1.5 mV | 0.53 | 0.61 | 0.61 | model, `cal_model` |
+| offset before trim, worst of 20 seeds | input-referred, absolute | reported (<= 15.75 mV) | 2.86 | 2.76 | 2.94 | model, `cal_model` |
+| offset after calibration, planted offsets -12..+12 mV | nominal devices | <= 1.5 mV | 0.52 | 0.47 | 0.58 | model, `cal_model` |
+| offset at the final code on transistors, worst of 2 seeds | ten normal cycles after done | <= 1.5 mV | 0.33 | 0.42 | 0.47 | extracted, `calibrate` |
+| trim DAC mean step, worst of 20 seeds | input-referred | <= 0.7 mV | 0.565 | 0.516 | 0.656 | extracted, the offset_dc deck in `cal_model` |
+| trim DAC DNL, worst of 20 seeds (nominal) | | <= 0.5 LSB (0.2) | 0.33 (0.043) | 0.35 (0.040) | 0.30 (0.046) | extracted, offset_dc deck |
+| trim reach, least of 20 seeds | distance from zero offset to the range's nearer end | >= 0 mV | 13.5 | 11.8 | 16.2 | extracted, offset_dc deck in `cal_model` |
+| comparator offset, sigma of 30 seeds | decision path | <= 2 mV | 0.81 | 0.79 | 0.89 | schematic, `comp_offset` |
+| comparator decision time | 1 mV | <= 100 ns | 2.6 | 3.8 | 2.0 | schematic, `comp_offset` |
+| switch on-resistance at 0.8 V | | <= 20 kohm | | 16.2 | | schematic, `tgate_ron` |
+| model against transistors, 10 mV over 64 cycles | ramp error | <= 2 % | 0.081 | 0.057 | 0.042 | model and extracted, `model_match` |
+| input-referred noise (estimate from .noise and kT/C) | | stretch 120 uV | 125.9 (missed) | | | extracted, `noise` |
+| self-checking logic bench: failures / checks | 30 cases | 0 | 0 / 231139 | | | logic (RTL in the model), `logic` |
+| unknown outputs after reset | Icarus | 0 | 0 | | | logic, `logic` |
+| controller routed: violations; worst slack, 5 % derate | ss_n40C_1v60, ff_n40C_1v95 Liberty | 0; >= 0 ns | 0; 0.262 ns slow, 0.104 ns fast | | | routed layout with extracted parasitics, `flow` (stock OpenROAD flow, sky130hd) |
+
+The model's parameters from its block runs (model_match, nominal devices): g = 0.24997 / 0.24995 /
+0.24995, d0 = -54 / -31 / -60 uV a transfer, d1 = -4.2e-5 / -4.2e-5 / -5.7e-5 at tt / ss / ff.
+
+Not met: the noise stretch row (125.9 uV against 120); aims of the design plan that are not rows
+(settling within 800 ns at ss, 840 ns; the op-amp's on-current 23 uA against 18 uA; the trim DAC's
+held gate line; the op-amp's Gm and slew, not measured since its resizing); signoff/pending lists
+each with its reason.
 
 ## Curves
 

@@ -40,24 +40,25 @@ At each transfer (S3 closes; the loop settles within the transfer):
 
 ## What the model leaves out
 
-- The first two transfers after a reset carry the held trim line's settling: -0.12 and -0.05 mV of
-  extra step at tt (model_match's block run, nominal devices) against -0.009 mV later. Over 64
-  transfers this is the 0.25% left between the model and the transistors at tt; in a search it adds
-  about 0.02 mV to the offset referred through 30 transfers.
+- The first transfer after a reset carries the held trim line's settling: -0.093 mV of step at tt
+  where later ones take -0.055 mV (cal_model's transfer run, nominal devices, resolved; a copy run by
+  hand). Over 64 transfers that is 0.02% of the ramp (model_match gives 0.08% at tt); in a search
+  it moves the offset referred through 30 transfers by about 0.005 mV.
 - Settling, slew and the off-phase drift of vout (the model transfers at once; vout is undefined
   outside its valid window), noise, and the comparator's metastability.
 
 ## model_match (meas/model_match.py)
 
-For each corner, two ngspice runs at once, each with the controller through d_cosim (normal mode,
-code 32, rst_n released at 0.6 us, the clock from 249 ns, as the power bench):
+For each corner, two ngspice runs at once, each driven by the controller's timing table (sources
+written by benches/controls.py from rtl/ctrl_timing.py, through 1 kohm with 2 ns edges: two reset
+cycles, then normal cycles; code 32), each resolving a transfer with gear at reltol 1e-4:
 
-- block run: the integrator alone (spice/integrator.spice) with its 2 pF next stage; vin - vcm for
+- block run: the integrator alone (benches/integrator_fixture.spice) with its 2 pF next stage; vin - vcm for
   the transfers of cycles 2, 3, ...: 0 (four warm-up transfers, not fitted), 0 x 3, +0.2 V x 3,
   0 x 3, -0.2 V x 6, 0 x 3: the input shorted at three output levels (vcm, vcm + 0.15 V,
   vcm - 0.15 V) and two input levels between them. g, d0 and d1 by least squares over the 18 fitted
   steps; vrst from the reset cycle.
-- ramp run: the analog level (spice/ullint_analog.spice: integrator, S5, S6 and their capacitors,
+- ramp run: the analog level (benches/analog_fixture.spice: integrator, S5, S6 and their capacitors,
   comparator) with its 2 pF next stage, vin - vcm = 10 mV, 64 transfers.
 
 vout is read 5 ns before S3 opens (and, for the start, before the reset switch opens). Then the
@@ -71,7 +72,8 @@ For each corner and fixed-seed sample, one after another on one core:
 
 1. the offset_dc deck (benches/offset_dc.sp, as signoff runs it): vout - vcm at every code in unity
    feedback, input shorted: lev[c]; from it, meas/offset_dc.py's DNL, step and reach;
-2. the transfer run: the integrator with the controller, four transfers with vin = vcm (d0, vrst);
+2. the transfer run: the integrator driven by the timing table's sources, as model_match's block
+   run, four transfers with vin = vcm (d0, vrst);
 3. the comp_offset deck (benches/comp_offset.sp): the decision path's offset, vos_cmp;
 4. the model in Icarus: the controller's search from reset (+cal), and the search over planted
    offsets (+span).
@@ -83,8 +85,13 @@ at the DAC's zero level is the planted one; the sample's trim levels and compara
 the code, the cycles, and the DAC's figures.
 
 The offset_dc deck and the transfer run both instantiate the integrator first, so a seed draws the
-same devices in both: their reset levels at code 32 agree (tt, nominal: 0.219 mV in both).
+same devices in both: their reset levels at code 32 agree within 0.03 mV in all 63 runs of the CI run
+of ec6cb06 (printed as reset_gap_mv). The transfer run resolves a transfer with gear at reltol 1e-4
+(docs/notes.md, Transfer accuracy).
 
 ## The same seed in cal_model and the calibrate bench (WR-4)
 
-Not shown yet: see docs/review.md, WR-4.
+The calibrate bench's channel instantiates the integrator first as well (the controller's d_cosim
+bridge draws nothing), so seed k draws the same integrator there; the comparator is drawn in its own
+deck in cal_model, another die. In the CI run of ec6cb06 the model picked the transistors' code in 5
+of 6 samples; the table is in docs/notes.md (Model against the calibrate bench).

@@ -222,7 +222,29 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   0.12 in the schematic's note (the units are near weak inversion, gm/Id well above the 14/V
   assumed). With three feed fingers and a 30-unit diode: step sigma 4 % and worst DNL 0.41 LSB.
 
-### Crossings
+### Model against the calibrate bench (WR-4)
+
+Read from the run folders of the CI run of commit ec6cb06 (build/signoff/ullint/spec/calibrate/ and
+cal_model/, seeds 1 and 2 at each corner): the transistors' final code and the offset measured over
+ten normal cycles after done (calibrate, default tolerances), against the model's code and its offset
+at the transistors' code (cal_model's model.params: d0 / g + lev[code] - lev[32]).
+
+| corner, seed | transistors: code, offset (mV) | model: code, offset (mV) | model at the transistors' code (mV) |
+|---|---|---|---|
+| tt 1 | 31, -0.330 | 31, -0.535 | -0.535 |
+| tt 2 | 35, +0.076 | 35, -0.172 | -0.172 |
+| ss 1 | 31, -0.420 | 31, -0.341 | -0.341 |
+| ss 2 | 35, -0.285 | 35, -0.259 | -0.259 |
+| ff 1 | 31, -0.344 | 31, -0.584 | -0.584 |
+| ff 2 | 33, -0.470 | 35, +0.078 | -1.023 |
+
+The same code in 5 of 6 (independent dies would scatter over several codes: the pre-trim offsets of
+the 60 seeds reach 2.9 mV, six codes); at equal codes the offsets differ by 0.03 to 0.25 mV, of the
+order of the calibrate bench's transfer error at the default tolerance (above, Transfer accuracy).
+At ff seed 2 the codes differ by two and the offsets at code 33 by 0.55 mV: not traced. The
+comparator is drawn in its own deck (comp_offset), another die than the channel's at the same seed.
+
+## Crossings
 - droop missed at ff, 1.62 V, 105 C: 3.36 mV (limit 1). Traced: in the bench's cycle with no transfer,
   p2_cm's edge moved Cs's left plate by 0.6 V while its right plate floated (p1 and p2 open), so the
   right plate sat at 1.4 V, 0.22 V from the open S3's pfet gate (vdd = 1.62 V), and leaked about 7 nA
@@ -563,6 +585,11 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   After the layout rule became one pattern rule, once more (commit 3cdc27e): 17 m 42 s wall,
   7814 s user + 83 s system = 132 min of CPU, green, every figure as in the run of 01be10e. On
   a 2-core machine about 65-70 minutes are to be expected (CPU time over 2), past the 30-minute aim.
+- With the model, its benches, the logic bench and the flow (commit ec6cb06, `bash .ci/run` in a
+  fresh clone with an empty HOME, /usr/bin/time -v): 20 m 19 s wall, 8472 s user + 123 s system = 143
+  minutes of CPU, green; ullint's spec check 1067 s, its faults check 48 s. cal_model's 63 runs take
+  about 25 s each, model_match about 3 minutes a corner, the flow about 2.5 minutes; the six calibrate
+  runs stay the largest part (about 12 minutes each).
 - offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
   Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
   a dc sweep of one source standing for the code (bits from behavioural sources) gave the same
