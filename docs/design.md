@@ -6,56 +6,28 @@ docs/benches.md has the benches, their figures and the measurement code.
 
 ## rtl/ullint_ctrl.sv
 
-```
-ullint_ctrl: sequencer and power-up offset search of the ullint switched-capacitor integrator.
+The sequencer and the offset search. Its timing (which output is high in which tick of each kind of
+cycle) is written once, in rtl/ctrl_timing.py, against which the RTL is checked (the logic bench and
+tests/test_ctrl.py); the datasheet (docs/datasheet.md) gives it to the user.
 
-One sample is 40 ticks of clk (2 MHz; a tick is one clock period, 500 ns). Every switch and
-bias output comes from a flip-flop (then one gate that forces its reset value while rst_n is
-low) and changes only at the clock edge that starts the tick named below, so no decoding
-glitch reaches a switch.
-
-  tick:     0         1               4              5                     6              38      39
-  normal    bias on   p2, p2_cm on    p2 off         p2_cm off, bias off   p1, p1_in on   p1 off  p1_in off
-                                                                           (trim changes)
-  reset     as normal, with rst_int in ticks 1..4 in place of p2
-  store     as normal, with hold in ticks 1..2 in place of p2
-  integrate as normal; in the 30th of a bit also samp in ticks 1..2, and strobe at tick 4;
-            hold and samp open at tick 3, a tick before p2: S3's injection at tick 4 must not
-            reach vsamp, which vhold (stored with no transfer) never sees;
-            no other cycle strobes: the comparator's kickback reaches vout through the
-            open S5 and S6 and moved each normal transfer by -0.07 mV (docs/notes.md)
-  vout_valid is high in ticks 2..4 of every cycle except the bias-start cycle.
-  Calibration mode (search cycles, and the biased reset before them when cal_en = 1):
-  p2_cm stays on and p1_in stays off, so Cs's left plate sits at vcm (input shorted inside).
-
-Sequence after rst_n rises (two-stage synchronizer: cycle 0 starts at the third clock edge):
-  cycle 0        bias-start: the reset state (rst_int, p2_cm, p1 closed) kept, bias in ticks 0..4
-  cycle 1        biased reset
-  cal_en = 1:    cycles 2..193, MSB first, 32 cycles a bit: reset, store, 30 integrations;
-                 cmp is taken at the edge into tick 6 of the 30th integration:
-                 cmp = 1 (vsamp > vhold: offset plus trim positive) clears the bit, cmp = 0 keeps
-                 it, and the next bit is set at the same edge. The search starts from the reset
-                 code 32 (MSB set). Beyond the trim range it ends at code 0 or 63.
-                 cycle 194: one biased reset at the final code, in normal mode;
-                 cycle 195: done rises, normal cycles follow.
-  cal_en = 0:    normal cycles from cycle 2 at the reset code 32; done stays low.
-  cal_en is read at the end of cycle 1 and must be held from then until done.
-  clr (synchronous, any tick): the next cycle to start is a biased reset; trim and done are
-  kept. A request made during the start or search cycles is served by their own next reset cycle.
-
-While rst_n is low: bias off, rst_int, p2_cm and p1 closed (Ci and Cs hold no charge), every
-other switch open, trim = 32, done low. The outputs take these values straight from rst_n as
-well as from the registers' asynchronous reset, so they are defined from the first instant
-rst_n is low, before any clock edge.
-
-Flip-flops: 9 on the free-running clock (synchronizer 2, tick 6, clr request 1); 14 on an event
-clock that runs only at the 9 edges a sample where an output can change (cycle state 3, done 1,
-switch outputs 10; bp_en and bn_en share one); 14 search registers (cycle 5, bit 3, code 6) on a
-clock that runs only at the 2 search edges of a calibration cycle and never after done.
-Both gated clocks come from kit clock-gate cells (ullint_clkgate), fed like every flip-flop on
-the free-running clock from one kit clock buffer (ullint_clkbuf). Each register's update
-condition is also written out in its process, so the function does not rest on the gating.
-```
+- Every switch and bias output comes from a flip-flop (then one gate that forces its reset value
+  while rst_n is low) and changes only at the clock edge that starts its tick, so no decoding glitch
+  reaches a switch. The outputs take their reset values straight from rst_n as well as from the
+  registers' asynchronous reset, so they are defined from the first instant rst_n is low.
+- hold and samp open at tick 3, a tick before p2: S3's injection at tick 4 must not reach vsamp,
+  which vhold (stored with no transfer) never sees. Only decide cycles strobe the comparator: its
+  kickback reaches vout through the open S5 and S6 and moved each normal transfer by -0.07 mV
+  (docs/notes.md).
+- The search: cmp is taken at the edge into tick 6 of the 30th integration of a bit; cmp = 1
+  (vsamp > vhold: offset plus trim positive) clears the bit, cmp = 0 keeps it, and the next bit is
+  set at the same edge. It starts from the reset code 32 (MSB set).
+- Flip-flops: 9 on the free-running clock (synchronizer 2, tick 6, clr request 1); 14 on an event
+  clock that runs only at the 9 edges a sample where an output can change (cycle state 3, done 1,
+  switch outputs 10; bp_en and bn_en share one); 14 search registers (cycle 5, bit 3, code 6) on a
+  clock that runs only at the 2 search edges of a calibration cycle and never after done. Both gated
+  clocks come from kit clock-gate cells (ullint_clkgate), fed like every flip-flop on the
+  free-running clock from one kit clock buffer (ullint_clkbuf). Each register's update condition is
+  also written out in its process, so the function does not rest on the gating.
 
 ## rtl/ullint_clkbuf.sv
 
