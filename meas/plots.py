@@ -112,6 +112,31 @@ def settle_time(tb, vout, end=SETTLE_END, band=SETTLE_BAND):
     return (max(outside) if outside else 0.0), final
 
 
+def slew_rate(tb, vout, end=SETTLE_END, lo=0.2, hi=0.6):
+    """The output's slew in one step (V/s, signed): after the edge the transfer first kicks vout the
+    wrong way; from that extreme to the final value (vout at `end`), the mean slope between the lo
+    and hi fractions of the way. A step that never crosses them raises ValueError."""
+    final = value_at(tb, vout, end)
+    after = [k for k, t in enumerate(tb) if 0 < t < end]
+    if not after:
+        raise ValueError("no point after the edge")
+    start = value_at(tb, vout, 0.0) if tb[0] <= 0 else vout[0]
+    rising = final > start
+    kick = min(after, key=lambda k: vout[k]) if rising else max(after, key=lambda k: vout[k])
+
+    # find the times at which vout passes the lo and hi fractions of the way from the kick
+    def passing(frac):
+        level = vout[kick] + frac * (final - vout[kick])
+        for k in range(kick, len(tb) - 1):
+            if (vout[k] - level) * (vout[k + 1] - level) <= 0 and vout[k] != vout[k + 1]:
+                return tb[k] + (tb[k + 1] - tb[k]) * (level - vout[k]) / (vout[k + 1] - vout[k])
+        raise ValueError(f"vout never passes {frac:.0%} of the way to its final value")
+    t_lo, t_hi = passing(lo), passing(hi)
+    if t_hi <= t_lo:
+        raise ValueError("the step does not move from its kick to its final value")
+    return (hi - lo) * (final - vout[kick]) / (t_hi - t_lo)
+
+
 def read_gain_curve(path):
     """The gain deck's gain_curve.txt: a header 'vset_v gain_db', then vset in V and the gain in dB at
     each of the 13 points, vset rising. A missing or garbled file raises ValueError."""
@@ -269,7 +294,8 @@ def main(argv):
     draw_settle(settle, docs / "settle_corners.png", f"{runs}/settle-tt|ss|ff ({command.format('settle')})")
     draw_gain(gain, docs / "gain_vout.png", f"{runs}/gain-tt|ss|ff ({command.format('gain')})")
     for corner in CORNERS:
-        print(f"{corner}: settle_ns {settle[corner][1]:.1f}, gain_min_db {gain[corner][2]:.2f}")
+        slews = ", ".join(f"{slew_rate(tb, v) / 1e6:+.2f}" for tb, v in settle[corner][0])
+        print(f"{corner}: settle_ns {settle[corner][1]:.1f}, slew {slews} V/us, gain_min_db {gain[corner][2]:.2f}")
     print(f"plots: {docs / 'settle_corners.png'}, {docs / 'gain_vout.png'}")
 
 

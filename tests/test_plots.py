@@ -207,3 +207,33 @@ def test_missing_runs_stop_before_any_png(tmp_path):
         plots.main(["plots", str(tmp_path / "none"), str(tmp_path)])
     assert stop.value.code not in (0, None)
     assert not list(tmp_path.glob("*.png"))
+
+
+def ramp_step(kick, final, rate, start=0.8):
+    """A step: at the edge (t = 0) vout jumps to `kick`, then ramps at `rate` (V/s) to `final`."""
+    tb, v = [-1e-7, 0.0], [start, start]
+    t, x = 1e-9, kick
+    while t < plots.SETTLE_END + 5e-8:
+        tb.append(t)
+        v.append(x)
+        step = rate * 1e-9
+        x = min(final, x + step) if final > kick else max(final, x - abs(step))
+        t += 1e-9
+    return tb, v
+
+
+@pytest.mark.parametrize("rate", [2e6, 4e6])
+def test_slew_rate_known_answer(rate):
+    tb, v = ramp_step(0.62, 1.0, rate)
+    assert plots.slew_rate(tb, v) == pytest.approx(rate, rel=0.01)
+
+
+def test_slew_rate_falling_step_is_negative():
+    tb, v = ramp_step(1.18, 0.8, -3e6)
+    assert plots.slew_rate(tb, v) == pytest.approx(-3e6, rel=0.01)
+
+
+def test_slew_rate_of_a_flat_wave_fails():
+    tb = [-1e-7, 0.0] + [k * 1e-8 for k in range(1, 300)]
+    with pytest.raises(ValueError):
+        plots.slew_rate(tb, [0.8] * len(tb))

@@ -72,7 +72,7 @@ with high resistance and capacitance) were run once outside CI on the same netli
 crossings`: every row met; the table is in docs/notes.md. What is not met is listed in
 signoff/pending, which CI prints: the noise stretch row and four aims of the architecture (op-amp
 on-current 23 uA against 18; settling within 800 ns at ss, 840 ns; the trim DAC's held line; op-amp
-Gm and slew not measured since the op-amp was resized).
+Gm 137.6 uS at tt against 140).
 
 ![The channel at tt: offset search, then a 10 mV DC input integrated](docs/demo_tt.png)
 

@@ -139,8 +139,8 @@ The model's parameters from its block runs (model_match, nominal devices): g = 0
 
 Not met: the noise stretch row (125.9 uV against 120); aims of the design plan that are not rows
 (settling within 800 ns at ss, 840 ns; the op-amp's on-current 23 uA against 18 uA; the trim DAC's
-held gate line; the op-amp's Gm and slew, not measured since its resizing); signoff/pending lists
-each with its reason.
+held gate line; the op-amp's Gm, 137.6 uS at tt against 140); signoff/pending lists each with its
+reason.
 
 ## Curves
 

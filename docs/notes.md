@@ -663,3 +663,12 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   above) the op-amp plus DAC draw 23.2 uA (gain bench, tt, op-amp extracted), past the 18 uA budget;
   Gm and slew were not measured again. Settling meets its row with 160 ns of margin at ss (840 ns,
   core extracted).
+
+- Measured again after the resizing (2026-12-25): Gm 137.6 / 151.6 / 118.3 uS at tt / ss / ff (bench
+  ota_gm in signoff/design.toml: the op-amp with its bias and DAC in the gain fixture, output shorted
+  for AC, 1 kHz; `signoff sim signoff/design.toml ota_gm --corner X`, op-amp and bias extracted):
+  the 140 uS budget (typical) is missed by 2% at tt, and stays listed. Slew, read from the settle
+  bench's waves of the CI run of ec6cb06 (meas/plots.py's slew_rate: from the transfer's wrong-way
+  kick to the final value, the mean slope between 20% and 60% of the way): rising 2.63 / 2.24 / 2.98
+  V/us, falling 3.21 / 2.73 / 3.68 V/us at tt / ss / ff, core extracted: the 2.2 V/us budget is met
+  at every corner.
