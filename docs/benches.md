@@ -453,7 +453,10 @@ once for each corner); cal_model gives the offset after calibration by the contr
 the model (`python3 -m meas.cal_model`, once for each corner and sample). Their formulas and the
 runs' sequences are in docs/model.md.
 
-Cost: not timed on their own.
+Cost (CI run of ec6cb06, eight runs at once; read from each run's log and its files' times):
+model_match 3.2-3.4 minutes of CPU a corner (block run 0.9, ramp 2.3-2.5, the two at once); cal_model
+23 s a sample on average, 27 s at most (the offset_dc deck 4.7 s, the transfer run 10.6 s, the
+comp_offset deck 6.1 s, the model's two runs 1.9 s, on average over the 63 runs).
 
 ## logic (command bench meas/logic.py)
 
