@@ -29,7 +29,8 @@ Integrator law (non-inverting): vout[n+1] = vout[n] + (Cs/Ci)(vin - vcm + Vos), 
 ## Results
 
 Figures from `make check` in a fresh clone by `.ci/run` with an empty HOME (2026-12-25, commit
-ec6cb06, 8 cores: 20 m 19 s wall, 143 minutes of CPU): `signoff run` on signoff/ota_cfc.toml,
+ec6cb06, 8 cores: 20 m 19 s wall, 143 minutes of CPU; again at commit 8bc9a35 with every figure the
+same, 19 m 50 s, 140 minutes): `signoff run` on signoff/ota_cfc.toml,
 signoff/ddsb_bias.toml and signoff/ullint.toml. Verdicts: **SIGNOFF PASS** on all three. Corners: tt
 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 105 C. View: **extracted** means ota_cfc and ddsb_bias from
 their drawn layouts (Magic, kit rules) and the other cells (trim_dac, tgate, sa_comp, kit cells)

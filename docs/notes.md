@@ -590,6 +590,10 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   minutes of CPU, green; ullint's spec check 1067 s, its faults check 48 s. cal_model's 63 runs take
   about 25 s each, model_match about 3 minutes a corner, the flow about 2.5 minutes; the six calibrate
   runs stay the largest part (about 12 minutes each).
+- Once more at commit 8bc9a35 (the same benches; layout plotting, measurement helpers, docs changed):
+  19 m 50 s wall, 8254 s user + 119 s system = 140 minutes of CPU, green, every value in
+  spec/values.csv the same as at ec6cb06. On a 2-core machine about 70 minutes are to be expected
+  (CPU time over 2), past the 30-minute aim.
 - offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
   Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
   a dc sweep of one source standing for the code (bits from behavioural sources) gave the same
