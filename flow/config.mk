@@ -22,7 +22,7 @@ export ULLINT_SDC = $(SDC_FILE)
 # Size the core: the synthesised cells fill 40% of it
 export CORE_UTILIZATION = 40
 
-# Repair at the slow and the fast kit corner, both read in every session: ss at -40 C and 1.60 V
+# Repair at the slow and the fast kit corner, both loaded in every OpenROAD run: ss at -40 C and 1.60 V
 # (the kit's nearest below the slow corner's 1.62 V), ff at -40 C and 1.95 V (the kit's fastest)
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -14,6 +14,9 @@ offset Vos with a 6-bit current DAC on the op-amp's folding nodes, judged by a S
 
 ## Features
 
+Figures from the results table below (CI run of ec6cb06).
+
+
 - 50 kS/s (2 MHz clock, 40 ticks a sample), one supply of 1.62 to 1.98 V, -40 to 105 C
 - average power 7.5 uW at 1.8 V, 27 C, logic included (limit 22 uW)
 - stray-insensitive integrator: 1 pF sampling and 4 pF integrating MIM capacitors, transmission-gate

@@ -10,13 +10,13 @@ in docs/notes.md or in the CI run that README's results table names; "open" says
 |---|---|---|---|
 | DR-1 | the PMOS pair and mid-rail switches do not conduct at vcm 0.8 V at ss, 1.62 V, -40 C | ota_cfc: P pair and tail pfet_01v8_lvt, well on the common source; tgate: lvt halves. Bench `gain` prints i_pair_n_ua and i_pair_p_ua at every corner; bench `tgate_ron` prints the switch's Ron at 0.5, 0.8 and 1.1 V (the project's row tgate_ron, at most 20 kohm at ss) | answered on the schematic: P pair 1.81-1.92 uA and N pair 9.7-10.4 uA at tt, ss, ff; Ron 16.2 kohm at 0.8 V at ss |
 | DR-2 | the comparator compared a driven node with a floating capacitor | S5/vhold and S6/vsamp identical (spice/ullint_analog.spice); bench `comp_offset` measures the whole decision path (S5, S6, both capacitors, sa_comp) | answered on the schematic: sigma 0.81 / 0.79 / 0.89 mV at tt / ss / ff (30 samples each) |
-| DR-3 | the power row did not count the logic | bench `power` (meas/power.py): the analog level with the controller in d_cosim, and the controller's synthesised netlist as the kit's cells alone on its own supply, driving the loads it drives in the channel; prints power_uw, power_analog_uw, power_logic_uw | answered: 7.55 uW at tt, of which the logic 1.07 uW, from a run that keeps the timing table (RV-1 below) |
+| DR-3 | the power row did not count the logic | bench `power` (meas/power.py): the analog level with the controller in d_cosim, and the controller's synthesised netlist as the kit's cells alone on its own supply, driving the loads it drives in the channel; prints power_uw, power_analog_uw, power_logic_uw | answered: 7.48 uW at tt, of which the logic 1.08 uW, from a run that keeps the timing table (RV-1 below; CI run of ec6cb06, core extracted) |
 | DR-4 | the offset budget left out the DAC's DNL; the trim range shrinks when cold | cal_model (meas/cal_model.py): for each seed and corner the offset_dc deck (DNL, step, reach per seed), a four-transfer run (the transfer's offset), the comp_offset deck, then the controller's search on the model; rows offset_cal, offset_pretrim (stretch), offset_dc_dnl/reach/step and offset_cal_span (planted offsets over the cold trim range) | answered (CI run of ec6cb06, the model with parameters from extracted-core runs of each seed): offset after calibration at most 0.53 / 0.61 / 0.61 mV over 20 seeds at tt / ss / ff (limit 1.5); before trim at most 2.9 mV; DNL at most 0.35 LSB, reach at least 11.8 mV (the cold range holds the pre-trim offsets with 8.9 mV to spare) |
 | DR-5 | the DAC's matching area on a switched rail breaks the bias restore | trim_dac takes its gate bias from a diode of its own, samples and holds it, with series switches on bn_en; bench `settle` prints restore_ns (vbn, vbp), dac_line_ns and settle_ns at every corner | answered on the extracted core: restore about 300 ns (settle) and 222-268 ns (bias_restore, ddsb_bias alone); settle 743 / 840 / 745 ns at tt / ss / ff. The held line: RV-3 below |
 | DR-6 | reset left the integrator undefined | ullint_ctrl: while rst_n is low, rst_int, p2_cm and p1 closed and the bias off; one biased reset cycle after release. The logic bench (model/logic_tb.sv, bench `logic`): the reset test counts unknown outputs from the first instant; `function` and `calibrate` start from a supply ramp | answered: logic_reset met (0 unknown outputs) and logic_bench met (0 failures in 231139 checks, rst_n low in mid-calibration among its cases), CI run of ec6cb06; function and calibrate met at tt, ss, ff |
 | DR-7 | the model missed per-cycle injection, leakage and the code's half LSB | model/ullint_model.sv with d0(code) = d0 + g (lev[code] - lev[32]); bench `model_match` (block run of the integrator at code 32: three output levels and two input levels, fitted; the analog level's 64-transfer ramp at 10 mV) printing ramp_error_pct, g, d0, d1 | answered (CI run of ec6cb06): ramp_error_pct 0.081 / 0.057 / 0.042 % at tt / ss / ff (limit 2); g 0.24997 / 0.24995 / 0.24995, d0 -54 / -31 / -60 uV a transfer, d1 -4.2e-5 / -4.2e-5 / -5.7e-5. The runs resolve a transfer with gear at reltol 1e-4: at the default control d0 came out up to 77 uV off (docs/notes.md) |
-| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered with the core extracted: droop 0.079 / 0.050 / 0.127 mV at tt / ss / ff, all at 105 C; 0.32 mV at ff, 1.62 V (row droop_ff_1v62); calibrate residual at ff 0.18-0.61 mV (two samples) |
-| DR-9 | CI time had no budget | cost of one whole-channel period and the CI run's time, recorded in docs/notes.md | answered: docs/notes.md, 'Simulation cost' |
+| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered with the core extracted: droop 0.079 / 0.050 / 0.127 mV at tt / ss / ff, all at 105 C; 0.32 mV at ff, 1.62 V (row droop_ff_1v62); calibrate residual at ff 0.34-0.47 mV (two samples; CI run of ec6cb06) |
+| DR-9 | CI time had no budget | cost of one whole-channel period and the CI run's time, recorded in docs/notes.md | answered: docs/notes.md, 'Simulation cost': CI 19 m 50 s wall and 140 minutes of CPU on 8 cores (commit 8bc9a35) |
 
 ## Second review (SR-1..SR-3)
 
@@ -33,11 +33,11 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 
 | item | finding, in short | answered by | state |
 |---|---|---|---|
-| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.55 uW at tt (analog 6.48, logic 1.07) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of the final commit, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI, ota_cfc extracted and ddsb_bias still schematic) |
+| RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.48 uW at tt (analog 6.41, logic 1.08) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of ec6cb06, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI, ota_cfc extracted and ddsb_bias still schematic) |
 | RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | answered for the row, the aim missed at ss: settle_ns 743 / 840 / 745 ns at tt / ss / ff with the core extracted (CI run), restore about 300 ns (bias_restore on ddsb_bias alone: 235 / 222 / 268 ns, extracted); at the crossings 746..847 ns (docs/notes.md). The 800 ns aim is missed at ss (840 ns), at ss with 105 C (847 ns) and at ff_rchi (833 ns) after three recorded attempts (signoff/pending, settle_aim_800ns). The off-phase drift and the turn-on dip: docs/notes.md (off-phase, RV-2) |
 | RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes; two more attempts (units cut at their sources; a faster diode loop) are recorded in docs/notes.md and not kept (signoff/pending, held_dac_line) |
 | WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
 | WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | answered: the kit-cell part keeps its sequence at the default step control with breakpoints every 0.5 ns across each clock edge; it takes about 9 minutes of one core at tt, beside the analog part (about 1 minute) |
-| WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered with the core extracted (CI run, 20 samples a corner): mean step 0.517 / 0.466 / 0.604 mV at tt / ss / ff, worst DNL 0.33 / 0.35 / 0.30 LSB, least reach 13.5 / 11.8 / 16.2 mV; nominal DNL at most 0.046 LSB |
+| WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`, run for each seed inside the command bench `cal_model`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered with the core extracted (CI run of ec6cb06, 20 samples a corner): step at most 0.565 / 0.516 / 0.656 mV at tt / ss / ff, worst DNL 0.33 / 0.35 / 0.30 LSB, least reach 13.5 / 11.8 / 16.2 mV; nominal DNL at most 0.046 LSB |
 | WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in signoff/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
 | WR-4 | the same seed is another die in another deck | cal_model's decks (offset_dc, transfer run) instantiate the integrator first, as the channel does; codes and offsets side by side in docs/notes.md (Model against the calibrate bench) | answered in part (CI run of ec6cb06, read from each run folder): the integrator is the first instance drawn in the offset_dc deck, cal_model's transfer run and the calibrate bench's channel, so seed k draws its devices alike; within cal_model the transfer run's reset level equals the offset_dc deck's at code 32 to 0.03 mV in every sample (reset_gap_mv). Against the calibrate bench's two seeds a corner the model picks the same code in 5 of 6 (tt 31, 35; ss 31, 35; ff 31) and code 35 where the transistors picked 33 at ff seed 2; at equal codes the offsets differ by 0.03 to 0.25 mV (calibrate runs at ngspice's default tolerance; docs/notes.md). The comparator is drawn in another deck (comp_offset), so its die differs: not the same seed there |
