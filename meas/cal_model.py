@@ -29,18 +29,23 @@ def compose(deck, header, netlist):
             f"* {lines[0].lstrip('* ')}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n")
 
 
-def comp_figures(text):
-    """offset_mv and decision_ns from the comparator deck's log; a missing or garbled line raises."""
+def printed(text, names, source):
+    """{name: value} of 'name = number' lines, each printed once; a missing or garbled one raises."""
     out = {}
-    for name in ("offset_mv", "decision_ns"):
+    for name in names:
         found = re.findall(rf"(?m)^{name} = {NUMBER}\s*$", text)
         if len(found) != 1:
-            raise ModelError(f"the comparator deck printed {name} {len(found)} times")
+            raise ModelError(f"{source} printed {name} {len(found)} times")
         try:
             out[name] = float(found[0])
         except ValueError:
-            raise ModelError(f"{name} = {found[0]} is not a number") from None
+            raise ModelError(f"{source}: {name} = {found[0]} is not a number") from None
     return out
+
+
+def comp_figures(text):
+    """offset_mv and decision_ns from the comparator deck's log."""
+    return printed(text, ("offset_mv", "decision_ns"), "the comparator deck")
 
 
 def transfer_offset(columns, vdd):
@@ -63,13 +68,7 @@ def model_params(os_mv, comp_mv, d0, vrst):
 
 def model_figures(text):
     """trim_code, offset_cal_mv, cal_cycles and offset_span_mv from the model's runs."""
-    out = {}
-    for name in ("cal_cycles", "trim_code", "offset_cal_mv", "offset_span_mv"):
-        found = re.findall(rf"(?m)^{name} = {NUMBER}\s*$", text)
-        if len(found) != 1:
-            raise ModelError(f"the model printed {name} {len(found)} times")
-        out[name] = float(found[0])
-    return out
+    return printed(text, ("cal_cycles", "trim_code", "offset_cal_mv", "offset_span_mv"), "the model")
 
 
 def run_deck(folder, name, text):

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from meas import power
+from meas.logic import CTRL_RTL, MODEL
 from meas.power import PowerError, VCM
 from meas.signoff_env import command_env
 
@@ -16,8 +17,7 @@ from ctrl_timing import TICK_NS, TICKS  # noqa: E402
 
 INTEGRATOR_FIXTURE = ROOT / "benches/integrator_fixture.spice"
 ANALOG_FIXTURE = ROOT / "benches/analog_fixture.spice"
-MODEL_SRC = [ROOT / "rtl/ullint_clkbuf.sv", ROOT / "rtl/ullint_clkgate.sv", ROOT / "rtl/ullint_ctrl.sv",
-             ROOT / "model/ullint_model.sv", ROOT / "model/model_run.sv"]
+MODEL_SRC = [*CTRL_RTL, MODEL, ROOT / "model/model_run.sv"]
 VDC = 0.01                       # vin - vcm of the ramp, V
 TRANSFERS = 64                   # transfers of the ramp
 FIRST = 2                        # the first transfer's cycle (cycles 0 and 1 reset)
@@ -168,11 +168,14 @@ def ramp_error_pct(model, transistors):
 
 
 def run_model(folder, params, args):
+    """Run the model (model/model_run.sv) with a parameter file; its image is built once a folder."""
     image = folder / "model_run.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL_SRC)],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise ModelError("iverilog failed: " + (build.stdout + build.stderr).strip()[:400])
+    if not image.is_file():
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL_SRC)],
+                               capture_output=True, text=True)
+        if build.returncode != 0:
+            image.unlink(missing_ok=True)
+            raise ModelError("iverilog failed: " + (build.stdout + build.stderr).strip()[:400])
     run = subprocess.run(["vvp", "-n", str(image), f"+params={params}", *args], capture_output=True,
                          text=True, timeout=600)
     text = run.stdout + run.stderr
