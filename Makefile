@@ -31,7 +31,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # sign off the drawn blocks alone (kind analog), then the whole channel (kind models)
-CONFIGS := signoff/ota_cfc.toml signoff/ddsb_bias.toml signoff/ullint.toml
+CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/ullint.toml
 signoff: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
@@ -79,7 +79,8 @@ flow:
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
-layout: build/layout/ota_cfc.gds build/layout/ddsb_bias.gds
+DRAWN := ota_cfc ddsb_bias tgate
+layout: $(DRAWN:%=build/layout/%.gds)
 .PRECIOUS: build/layout/%.gds
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -90,6 +91,6 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep '^$*:' build/layout_$*.log
 
 # plot each layout into docs/
-layout-png: docs/ota_cfc_layout.png docs/ddsb_bias_layout.png
+layout-png: $(DRAWN:%=docs/%_layout.png)
 docs/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

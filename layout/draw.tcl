@@ -57,6 +57,8 @@ proc island_cell {kind wf l nf} {
         nfet    {set p [sky130::sky130_fd_pr__nfet_01v8_defaults];     set draw sky130::sky130_fd_pr__nfet_01v8_draw;     set dt ndiff; set ct ndc}
         pfet    {set p [sky130::sky130_fd_pr__pfet_01v8_defaults];     set draw sky130::sky130_fd_pr__pfet_01v8_draw;     set dt pdiff; set ct pdc}
         pfetlvt {set p [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]; set draw sky130::sky130_fd_pr__pfet_01v8_lvt_draw; set dt pdiff; set ct pdc}
+        nfetlvt {set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]; set draw sky130::sky130_fd_pr__nfet_01v8_lvt_draw; set dt ndiff; set ct ndc}
+        pfethvt {set p [sky130::sky130_fd_pr__pfet_01v8_hvt_defaults]; set draw sky130::sky130_fd_pr__pfet_01v8_hvt_draw; set dt pdiff; set ct pdc}
         default {die "unknown kind $kind"}
     }
     dict set p w $wf
@@ -64,7 +66,23 @@ proc island_cell {kind wf l nf} {
     dict set p nf $nf
     dict set p guard 0
     dict set p botc 0
+    # below L = 0.26 um the kit puts every other gate contact under the diffusion, where the strips'
+    # wires run; draw them all on top instead and join their pads into one bar (poly, li, m1), which
+    # is legal only where every gate of the island is one net (checked where the island is placed)
+    set joined [expr {$nf > 1 && $l < 0.26}]
+    if {$joined} {dict set p min_allc 0}
     $draw $p
+    if {$joined} {
+        box values -1000000 -1000000 1000000 1000000
+        select clear
+        select area pc
+        set pcb [lmap v [select bbox] {i2um $v}]
+        select clear
+        foreach {px0 py0 px1 py1} $pcb break
+        rect poly [expr {$px0 - 0.08}] [expr {$py0 - 0.08}] [expr {$px1 + 0.08}] [expr {$py1 + 0.08}]
+        rect locali [expr {$px0 - 0.08}] $py0 [expr {$px1 + 0.08}] $py1
+        rect metal1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
+    }
     set big [list -1000000 -1000000 1000000 1000000]
     select top cell
     set cb [select bbox]
@@ -84,7 +102,7 @@ proc island_cell {kind wf l nf} {
     set gates {}
     for {set k 0} {$k < $nf} {incr k} {lappend gates [g [expr {$x0 + ($k + 0.5) * $pitch}]]}
     set ::ISL($name) [dict create \
-        strips $strips gates $gates \
+        strips $strips gates $gates joined $joined \
         ybot [i2um [lindex $bb(diff) 1]] ytop [i2um [lindex $bb(diff) 3]] \
         padbot [expr {[i2um [lindex $bb(pc) 1]] - 0.08}] padtop [expr {[i2um [lindex $bb(pc) 3]] + 0.08}] \
         cx0 [i2um [lindex $cb 0]] cy0 [i2um [lindex $cb 1]] cx1 [i2um [lindex $cb 2]] cy1 [i2um [lindex $cb 3]]]
@@ -242,6 +260,9 @@ foreach grp $floorplan {
                 } else {lappend gnets [lindex $DEV($f) 5]}
                 incr i
             }
+            if {[dict get $m joined] && [llength [lsort -unique $gnets]] > 1} {
+                die "island {$isl}: its gate pads are joined (L < 0.26 um), so its gates must be one net, not {$gnets}"
+            }
             foreach n $gnets {addnet gnetsrow $n}
             foreach n $snets {if {[lsearch $::bare $n] < 0} {addnet snetsrow $n}}
             set h [expr {max([dict get $m padtop], [dict get $m cy1]) - [dict get $m ybot]}]
@@ -269,12 +290,19 @@ foreach grp $floorplan {
                 rect m1 [expr {$xg - 0.13}] [expr {$pt - 0.23}] [expr {$xg + 0.13}] $y
                 via1_at $xg $y
             }
+            array unset lastpad
             foreach sxp [dict get $m strips] n $snets {
                 if {[lsearch $::bare $n] >= 0} continue
                 set xs [expr {$ox + $sxp}]
                 set y [g [expr {$yb - $SG - [lsearch $snetsrow $n] * $RP}]]
                 rect m1 [expr {$xs - 0.115}] [expr {$yb + 0.1}] [expr {$xs + 0.115}] $y
                 via1_at $xs $y
+                # two strips of one net on one rail closer than a pad and m1's spacing (a short
+                # island's end strips): join their pads, which would leave a notch
+                if {[info exists lastpad($y)] && $xs - $lastpad($y) < 0.32 + 0.14} {
+                    rect m1 $lastpad($y) [expr {$y - 0.16}] $xs [expr {$y + 0.16}]
+                }
+                set lastpad($y) $xs
             }
         }
         # record the row's rails and step down to the next row

@@ -15,11 +15,15 @@ at 0.5 / 0.8 / 1.1 V (budget 20 kohm at 0.8 V); 1.5 / 2.3 / 5.4 kohm at tt.
 Open, at 105 C: 0.3 / 0.5 / 0.7 pA net out of b at ff / tt / ss, whatever the
 level on a (budget 1.5 pA on a hold cap): the nfet's n+ junction to substrate
 sinks, the pfet's p+ junction to its well sources; channel leakage is negligible.} -200 -380 0 0 0.3 0.3 {}
-T {M1 nfet_01v8_lvt 1.0/0.15, nf=2:
+T {M1 nfet_01v8_lvt 1.2/0.15, nf=2 (0.6 um fingers):
 least length, least injected charge.
 At 0.8 V with 0.8 V of body bias it carries
 half the current: 0.42 um fingers are 3x
 weaker per um (narrow width), 0.5 um are not.
+0.6 um, not 0.5: drawn as two fingers, the
+extracted switch read 19.8 kohm at ss with
+0.5 um fingers (ngspice bins nf=2 by its total
+W, which read 16.2); 0.6 um fingers 16.8.
 Two fingers share one drain on b: half the
 junction area there; net leakage out of b at
 ff, 105 C fell from 1.9 pA (nf=1) to 0.3 pA.} -280 120 0 0 0.25 0.25 {}
@@ -36,7 +40,7 @@ C {devices/ipin.sym} -300 -130 0 0 {name=p4 lab=en_b}
 C {devices/iopin.sym} -300 -100 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -70 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=1.0
+W=1.2
 L=0.15
 nf=2
 mult=1
