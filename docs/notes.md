@@ -13,6 +13,23 @@ drawn yet) unless said otherwise.
 - Leakage: one nfet finger leaked 1.9 pA net out of the held side at ff, 105 C (budget 1.5 pA on the
   hold capacitor, DR-8). Fix: two fingers with the shared drain on side b, which goes on the held
   node: 0.3 pA (dev run at ff, 105 C).
+- Drawn (layout/tgate.tcl, 2026-12-26): the extracted switch read 19.8 kohm at 0.8 V at ss, where the
+  schematic read 16.2 (`signoff run signoff/tgate.toml`, tgate_ron at ss). Cause: ngspice picks a
+  kit model bin by a device's total W, so the schematic's W = 1.0, nf = 2 ran the bin of a 1.0 um
+  finger, while the layout extracts two 0.5 um fingers (bin 0.42..0.55 um), weaker at 0.8 V with body
+  bias (a flat deck of the kit's devices gave 19.8 kohm for two 0.5 um fingers, 16.1 for W = 1.0,
+  nf = 2). Fix: M1 1.2/0.15, nf = 2 (0.6 um fingers, bin 0.55..0.64 um): 16.8 kohm extracted at ss
+  (1.09 at tt, 1.81 at ff). Its cost: the held side's net leakage at ff, 105 C, 1.98 V, read from the
+  extracted netlist with b held at 0.8 V and a at 0.5 or 1.1 V (an ngspice deck by hand): 1.43 pA into
+  b, against 0.44 pA that the W = 1.2 schematic gives (bins again); inside the 1.5 pA budget (DR-8),
+  with 5 % to spare.
+- Layout, first cut: with the kit's alternating gate contacts at L = 0.15 the second finger's
+  contact lay under the diffusion, where the strip wires run: a and b shorted (LVS). Fix (draw.tcl):
+  such islands are drawn with every gate contact on top and the pads joined into one bar. The two
+  strips of the vss dummy on one rail left a 0.12 um m1 notch between their via pads (met1.2). Fix:
+  pads of one net on one rail closer than 0.46 um are joined. The a and b rails and trunks side by
+  side coupled 2.3 fF across the open switch; with the supply rail between their rails and the gate
+  trunks between their trunks, 0.96 fF.
 
 ### sa_comp
 - Hysteresis: an SR latch of NANDs hung straight on the StrongARM outputs loaded them unequally
@@ -142,6 +159,29 @@ Traced in design runs of the settle deck (tt, schematic) with the op-amp's devic
   aim unmet, costs 0.26 uW and 31 ns of settling at tt that were not traced, and was not run at ff
   nor through calibrate; trim_dac stays with three feed fingers and a 30-unit diode. The held line
   stays in signoff/pending with its best figures.
+- The trim level in a transfer against the DC level (RV-7): bench trim_levels of
+  signoff/design.toml (meas/trim_levels.py; design runs only): the offset_dc deck, then a four-transfer
+  run of the integrator (timing table, gear, reltol 1e-4) at codes 0, 16, 32, 48 and 63; each code's
+  level (d0(code) - d0(32)) / (Cs/Ci) against os(code) - os(32) of the same die. Runs `signoff sim
+  signoff/design.toml trim_levels --samples 0 --corner tt|ss|ff` (2026-12-26, ota_cfc and ddsb_bias
+  extracted, trim_dac and tgate schematic): the transfer's level is 1.7 / 1.9 / 1.8 % larger than the
+  DC level at tt / ss / ff, in LSB of the DC mean step at codes 0, 16, 48, 63: -0.53, -0.26, +0.30,
+  +0.54 (tt), -0.54, -0.26, +0.27, +0.63 (ss), -0.56, -0.27, +0.28, +0.53 (ff); the reset level of
+  each run equals the DC level of its code within 0.05 mV (the same die). Not within the 0.1 LSB that
+  RV-7 asks, except within about six codes of 32. Traced at tt, code 0 and 63 (design runs on copies
+  of the run's decks, nodes saved): (1) the held line stands 0.38 mV above its DC level when p2 opens
+  (0.6534 against 0.6530 V), since vbp is still 0.48 mV from its DC level there and the feed MF
+  follows it: about 1.1 % more unit current; (2) the summing node's deviation at p2's opening is
+  within 0.06 mV of the DC offset at both codes, but the transfer moves vout by about 1.2 % more than
+  Cs/Ci times it, and 10 fF more on Cs's right plate (csr) raises the ratio from 1.017 to 1.047: the
+  charge that csr's own capacitance (switch junctions, the top plate's wiring) takes as it moves from
+  vcm to the summing node counts in an offset's transfer and not in a signal's. Not understood: with
+  the DAC's vbp held at its DC value by a bench source (the line then equal to its DC level at p2's
+  opening) the ratio rose to 1.03, where (1) alone would bring it to about 1.006. Not fixed: (2) is the
+  integrator's, not the DAC's, so cascoded units would not close it; listed in signoff/pending
+  (trim_level_transfer). The model takes d0 at code 32 from a transfer and the other codes' levels
+  from the DC deck, so its level is off by at most 0.1 LSB for the pre-trim offsets of the 60 seeds
+  (at most 2.9 mV, six codes) and by up to 0.4 LSB at the ends of offset_cal_span's planted range.
 
 ### Settling margin (RV-2)
 The 800 ns aim at every corner was tried on the schematic (settle deck, signoff sim):
