@@ -700,7 +700,33 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
 - noise (stretch, 120 uV): 125.6 uV at tt on the schematic, an estimate (meas/noise.py): kT/C of the
   two sampling phases on 1 pF, 91.0 uV, and the summing node's noise in the transfer loop, 86.5 uV,
   integrated from 10 kHz to 1 GHz, 1/f noise included; 125.9 uV (91.0 and 87.0) in the CI run of
-  01be10e with the core extracted. No design change has been tried for it yet.
+  01be10e with the core extracted.
+- noise, where it comes from (the noise deck of `signoff sim signoff/ullint.toml noise --corner tt`,
+  2026-12-26, ota_cfc and ddsb_bias extracted, rerun by hand with ngspice's per-device summary and
+  the extracted devices grouped by their nets and sizes): of the op-amp's 87.0 uV at the summing node
+  (power shares) the N pair 44.5 %, the bottom mirror MKA/MKB 29.0 % (47 uV; its 1/f part 14 uV of
+  each device's 33), the P sources MSA/MSB with the P tail 12.1 %, the iref diode MB0 (through vbn)
+  3.5 %, the P pair 2.4 %. 120 uV needs the op-amp at 78.2 uV: 19 % of its noise power off.
+- noise, attempt 1 (design runs, not kept): the bottom mirror's size, the lever that the plan names
+  (its gm against the pairs'). Each run: `signoff sim signoff/ullint.toml noise|gain|settle
+  --schematic` with MKA/MKB changed in the op-amp's netlist (build/noise_try/, 2026-12-26; the
+  schematic, so the core is not extracted): noise at tt, least gain at ss / tt / ff, settle at ss.
+  4/2 as built: 125.7 uV, 71.6 / 73.5 / 70.8 dB, 842 ns. 4/4: 126.8 uV. 4/8: 143.2 uV, 71.1 / 71.7 /
+  65.9 dB, 791 ns. 8/2: 127.4 uV. 2/2: 123.5 uV, 71.3 / 73.1 / 69.5 dB, 840 ns. 1/2: 121.4 uV (op-amp
+  80.3), 70.2 / 69.8 / 65.3 dB, 843 ns. 1/1: 127.3 uV. The noise does not follow gm/Id and area as a
+  square law would: longer devices fall in other model bins, whose noise is larger. Best 121.4 uV,
+  missed, for 5.5 dB of gain at ff.
+- noise, attempt 2 (not kept): with MKA/MKB at 1/2, the iref diode MB0 from 1/1 to 2/2 (MB1 6/2,
+  nf = 3, keeping the ratio), to cut its 1/f noise on vbn: 120.3 uV (op-amp 78.6), but MB2 (0.42/4),
+  which mirrors MB0 into the cascode bias, then set vcn 60 mV low and the gain fell to 48.5 / 53.0 /
+  53.8 dB at ss / tt / ff, settle 1136 ns at ss.
+- noise, attempt 3 (not kept): as attempt 2 with MB2 0.84/8 (its W/L kept): 120.4 uV, gain 52.0 /
+  53.3 / 51.6 dB, settle 1044 ns at ss: the diode's VGS moves with its length (vbn 0.664 -> 0.640 V at
+  tt) and every bias that mirrors it moves too. The bias chain would have to be resized as one, and
+  ddsb_bias and ota_cfc drawn again, for about 1 % of noise on a stretch row; stopped here. The row
+  stays printed as missed at 125.9 uV (the last CI run's figure). Seen on the way: MKA/MKB at 4/8 gave
+  settle_ns 791 ns at ss (842 as built), the one change that met the 800 ns aim there, at 5 dB of
+  gain at ff and 17 uV of noise; not kept, not run at the crossings.
 - Budgets of the architecture that are not rows, as measured before the settling attempts resized
   the op-amp: Gm 130 uS (budget 140) and rising slew about 1.8 V/us (budget 2.2) with 17.7 uA of
   op-amp plus DAC current. After the resizing (28 source fingers, 14 tail fingers; Settling margin
