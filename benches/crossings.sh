@@ -9,8 +9,8 @@ crossings="ss_1v98|signoff/ullint.toml|ss|--at vdd=1.98
 ff_1v62|signoff/ullint.toml|ff|--at vdd=1.62
 ss_105c|signoff/ullint.toml|ss|--at temp=105
 ff_m40c_1v62|signoff/ullint.toml|ff|--at temp=-40 --at vdd=1.62
-ss_rclo|signoff/design.toml|ss_rclo|
-ff_rchi|signoff/design.toml|ff_rchi|"
+ss_rclo|benches/design.toml|ss_rclo|
+ff_rchi|benches/design.toml|ff_rchi|"
 # list every run: each bench at each crossing
 rm -rf "$out"; mkdir -p "$out"
 runs=()

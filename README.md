@@ -135,5 +135,5 @@ comparator sense reversed caught by logic_bench).
 | meas/ | measurement code (Python) where a deck can't do it: power, offset_dc, noise, the demo plot, the datasheet's plots, the model's benches (model_match, cal_model, logic), the flow |
 | model/ | the real-number model (ullint_model, with the controller inside), its runs, and the logic bench (logic_tb, run by meas/logic.py) |
 | tests/ | pytest: measurement code, the logic bench and the controller (kit-cell netlist, builds); inputs in tests/cases/; planted faults in tests/faults/ |
-| signoff/ | the configurations, the locked limits, the open items; design.toml (design runs only, never in CI) |
+| signoff/ | the configurations that CI runs (every one of them), the locked limits, the open items |
 | docs/ | datasheet.md, model.md (the real-number model), design.md (what each source file does), benches.md (each bench: what it holds, how its figures are computed, its cost), notes.md (design failures, attempts, the crossings table, run times), review.md (review table), plots.md (each PNG's generator and run), the PNGs |

@@ -58,7 +58,7 @@ Open-loop DC gain of ota_cfc with its switched bias on, over a 0.5 to 1.1 V outp
   by more than 5 mV (a failed operating point) counts as 0 dB.
 - Also printed: the bias rails, the op-amp's supply current with the DAC (i_ota_ua) and the bias
   generator's (i_bias_ua, iref excluded), all at vout = 0.8 V. The input pairs' currents (DR-1) are
-  device probes, which an extracted netlist renumbers: bench gain_pairs (signoff/design.toml)
+  device probes, which an extracted netlist renumbers: bench gain_pairs (benches/design.toml)
   prints them on the schematic.
 - Writes gain_curve.txt in its run folder for `make plots` (meas/plots.py): vset and the gain in dB
   at each point, as judged (0 for a failed point).
@@ -70,7 +70,7 @@ Cost: with settle, at tt, ss and ff (`make plots`, six runs, three at once, core
 
 The input pairs' tail currents (DR-1: both pairs conduct at vcm = 0.8 V at every corner) at
 vout = 0.8 V, in the gain bench's fixture. Device probes (@m...[id]) of the schematic's MTN and MTP:
-a design run on the schematic (signoff sim signoff/design.toml gain_pairs --schematic), not a CI
+a design run on the schematic (signoff sim benches/design.toml gain_pairs --schematic), not a CI
 bench, since an extracted netlist renumbers its devices. Prints vout_v, i_pair_n_ua, i_pair_p_ua.
 
 Cost: not timed (a design run, one operating point).
@@ -469,7 +469,7 @@ Cost: about 13 s wall on one core (0.5 s a calibration case), 20 s through signo
 
 Each block's shortest bench once at the crossings that the specification's ranges allow, outside
 CI. Supply and temperature crossings move a corner of signoff/ullint.toml with --at; the passives
-crossings are corners of signoff/design.toml. Each run's own table (signoff sim's spec/table.md) is
+crossings are corners of benches/design.toml. Each run's own table (signoff sim's spec/table.md) is
 gathered into build/crossings/table.md; the figures are read there and recorded in docs/notes.md. A
 failed run fails the target. Usage: benches/crossings.sh [JOBS] (default 4 runs at once); the
 benches run are CROSS_BENCHES (default gain loop settle droop comp_offset tgate_ron offset_dc).

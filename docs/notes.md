@@ -160,10 +160,10 @@ Traced in design runs of the settle deck (tt, schematic) with the op-amp's devic
   nor through calibrate; trim_dac stays with three feed fingers and a 30-unit diode. The held line
   stays in signoff/pending with its best figures.
 - The trim level in a transfer against the DC level (RV-7): bench trim_levels of
-  signoff/design.toml (meas/trim_levels.py; design runs only): the offset_dc deck, then a four-transfer
+  benches/design.toml (meas/trim_levels.py; design runs only): the offset_dc deck, then a four-transfer
   run of the integrator (timing table, gear, reltol 1e-4) at codes 0, 16, 32, 48 and 63; each code's
   level (d0(code) - d0(32)) / (Cs/Ci) against os(code) - os(32) of the same die. Runs `signoff sim
-  signoff/design.toml trim_levels --samples 0 --corner tt|ss|ff` (2026-12-26, ota_cfc and ddsb_bias
+  benches/design.toml trim_levels --samples 0 --corner tt|ss|ff` (2026-12-26, ota_cfc and ddsb_bias
   extracted, trim_dac and tgate schematic): the transfer's level is 1.7 / 1.9 / 1.8 % larger than the
   DC level at tt / ss / ff, in LSB of the DC mean step at codes 0, 16, 48, 63: -0.53, -0.26, +0.30,
   +0.54 (tt), -0.54, -0.26, +0.27, +0.63 (ss), -0.56, -0.27, +0.28, +0.53 (ff); the reset level of
@@ -531,7 +531,7 @@ comparator is drawn in its own deck (comp_offset), another die than the channel'
 both ota_cfc and ddsb_bias were drawn: their **extracted** netlists, the other cells (trim_dac,
 tgate, sa_comp, kit cells) as schematics. Each block's shortest bench once at each crossing that the
 specification's ranges allow: the supply and temperature crossings move a corner of
-signoff/ullint.toml with `--at`; the passives crossings are corners of signoff/design.toml (ss devices
+signoff/ullint.toml with `--at`; the passives crossings are corners of benches/design.toml (ss devices
 with low resistance and capacitance at ss's 1.62 V, -40 C; ff devices with high at ff's 1.98 V, 105 C),
 which CI never runs. The droop bench sets 105 C itself (and droop_ff_1v62 also 1.62 V), so its
 figures are at 105 C in every line. comparator_offset is the sigma of 30 samples; offset_dc's figures
@@ -735,8 +735,8 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   core extracted).
 
 - Measured again after the resizing (2026-12-25): Gm 137.6 / 151.6 / 118.3 uS at tt / ss / ff (bench
-  ota_gm in signoff/design.toml: the op-amp with its bias and DAC in the gain fixture, output shorted
-  for AC, 1 kHz; `signoff sim signoff/design.toml ota_gm --corner X`, op-amp and bias extracted):
+  ota_gm in benches/design.toml: the op-amp with its bias and DAC in the gain fixture, output shorted
+  for AC, 1 kHz; `signoff sim benches/design.toml ota_gm --corner X`, op-amp and bias extracted):
   the 140 uS budget (typical) is missed by 2% at tt, and stays listed. Slew, read from the settle
   bench's waves of the CI run of ec6cb06 (meas/plots.py's slew_rate: from the transfer's wrong-way
   kick to the final value, the mean slope between 20% and 60% of the way): rising 2.63 / 2.24 / 2.98

@@ -36,8 +36,8 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 | RV-1 | the power row stood on a run whose kit-cell controller never closed p2 | bench `power` (command): the analog level with the controller in d_cosim over ten samples, and the kit-cell controller alone at a step control that keeps its sequence; rows power, power_sequence_p2, power_sequence_bias in the same run | answered: power 7.48 uW at tt (analog 6.41, logic 1.08) with p2 1.50 us and the bias pulse 2.50 us a sample and no wrong level in the kit-cell run (CI run of ec6cb06, core extracted); 9.42 uW at ff (`make power-ff`, once outside CI, ota_cfc extracted and ddsb_bias still schematic) |
 | RV-2 | 6 % settling margin before layout; vout drifts in the off-phase; restore 680-720 ns | bench `settle` (settle_ns, restore_ns judged before the transfer, kick_mv, and the channel's case settle_ch_ns, ns_err_mv with the next stage switched by vout_valid); bench `droop` (droop_mv with 2 pF, droop_ch_mv and off_fall_mv in the channel's case); the crossings table (docs/notes.md, `make crossings`) | answered for the row, the aim missed at ss: settle_ns 743 / 840 / 745 ns at tt / ss / ff with the core extracted (CI run), restore about 300 ns (bias_restore on ddsb_bias alone: 235 / 222 / 268 ns, extracted); at the crossings 746..847 ns (docs/notes.md). The 800 ns aim is missed at ss (840 ns), at ss with 105 C (847 ns) and at ff_rchi (833 ns) after three recorded attempts (signoff/pending, settle_aim_800ns). The off-phase drift and the turn-on dip: docs/notes.md (off-phase, RV-2) |
 | RV-3 | the trim DAC's held gate line falls 61-82 mV in every off-phase and climbs back through the transfer | bench `settle` (dac_line_ns, dac_drop_mv); deck `offset_dc` (step, range, DNL per seed, rows offset_dc_dnl, offset_dc_reach, offset_dc_step) | partly answered: the diode's units share the line, so the charge taken at bias-off is given back at bias-on; dac_line_ns 1.87 -> 1.24 us (tt, schematic), the line 0.12 mV from its DC level when p2 opens (tt). Not met: the line still falls 63-82 mV in the off-phase and is about 10 mV low when p2 closes; two more attempts (units cut at their sources; a faster diode loop) are recorded in docs/notes.md and not kept (signoff/pending, held_dac_line) |
-| WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (signoff/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
+| WR-1 | device probes by name void extracted runs | gain.sp has no device probes; bench `gain_pairs` (benches/design.toml, schematic only, never in CI) prints i_pair_n_ua and i_pair_p_ua | fixed: gain runs on the extracted op-amp in CI |
 | WR-2 | the power bench's kit-cell part cost about 26-28 minutes | bench `power`: the two parts run as two processes at once; the kit-cell part's step control (docs/notes.md, ullint_ctrl) | answered: the kit-cell part keeps its sequence at the default step control with breakpoints every 0.5 ns across each clock edge; it takes about 9 minutes of one core at tt, beside the analog part (about 1 minute) |
 | WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`, run for each seed inside the command bench `cal_model`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered with the core extracted (CI run of ec6cb06, 20 samples a corner): step at most 0.565 / 0.516 / 0.656 mV at tt / ss / ff, worst DNL 0.33 / 0.35 / 0.30 LSB, least reach 13.5 / 11.8 / 16.2 mV; nominal DNL at most 0.046 LSB |
-| WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in signoff/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
+| WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in benches/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
 | WR-4 | the same seed is another die in another deck | cal_model's decks (offset_dc, transfer run) instantiate the integrator first, as the channel does; codes and offsets side by side in docs/notes.md (Model against the calibrate bench) | answered in part (CI run of ec6cb06, read from each run folder): the integrator is the first instance drawn in the offset_dc deck, cal_model's transfer run and the calibrate bench's channel, so seed k draws its devices alike; within cal_model the transfer run's reset level equals the offset_dc deck's at code 32 to 0.03 mV in every sample (reset_gap_mv). Against the calibrate bench's two seeds a corner the model picks the same code in 5 of 6 (tt 31, 35; ss 31, 35; ff 31) and code 35 where the transistors picked 33 at ff seed 2; at equal codes the offsets differ by 0.03 to 0.25 mV (calibrate runs at ngspice's default tolerance; docs/notes.md). The comparator is drawn in another deck (comp_offset), so its die differs: not the same seed there |
