@@ -16,4 +16,10 @@ module ullint_ctrl_cosim (
 
   assign dout = {p1, p1_in, p2, p2_cm, rst_int, hold, samp, bp_en, bn_en, strobe, trim, done,
                  vout_valid};
+
+  // report the search on the simulator's output as it runs (each change of the code or of done), so
+  // that a long channel run shows its progress (meas/demo.py prints these lines)
+  always @(trim or done)
+    $display("ullint_ctrl_cosim: %0.1f us: trim code %0d%s", $realtime / 1000.0, trim,
+             done === 1'b1 ? ", done" : "");
 endmodule

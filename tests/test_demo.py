@@ -30,3 +30,20 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         demo.read_wave(path)
+
+
+def test_progress_lines_are_read_once_each_in_order():
+    text = ("Circuit: * run\nullint_ctrl_cosim: 0.0 us: trim code x\nReference value\n"
+            "ullint_ctrl_cosim: 15.1 us: trim code 32\nullint_ctrl_cosim: 655.1 us: trim code 48\n")
+    new, seen = demo.progress_lines(text, 0)
+    assert new == ["0.0 us: trim code x", "15.1 us: trim code 32", "655.1 us: trim code 48"]
+    assert seen == 3
+    # a later read gives only what came after
+    more = text + "ullint_ctrl_cosim: 3915.1 us: trim code 31, done\n"
+    new, seen = demo.progress_lines(more, seen)
+    assert new == ["3915.1 us: trim code 31, done"] and seen == 4
+
+
+def test_progress_lines_ignore_other_output():
+    new, seen = demo.progress_lines("trim code 31\n x ullint_ctrl_cosim: 1 us\n", 0)
+    assert new == [] and seen == 0
