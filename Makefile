@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 JOBS ?= $(shell nproc)
-CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp
+CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp int_caps
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: build netlists rtl controls check demo pytest signoff clean crossings power-ff flow plots
@@ -79,7 +79,7 @@ flow:
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
-DRAWN := ota_cfc ddsb_bias tgate
+DRAWN := ota_cfc ddsb_bias tgate int_caps
 layout: $(DRAWN:%=build/layout/%.gds)
 .PRECIOUS: build/layout/%.gds
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

@@ -45,18 +45,16 @@ xs4a  csra vcm   en_off en_offb vdd 0 tgate
 xr1a  suma rmida en_off en_offb vdd 0 tgate
 xr2a  rmida outa en_off en_offb vdd 0 tgate
 xr3a  rmida vcm  en_on  en_onb  vdd 0 tgate
-xcsa  csra csla sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci1a suma outa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci2a suma outa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci3a suma outa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci4a suma outa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Cs and Ci: the int_caps leaf; the loads below are the wiring between leaves only, as in
+* spice/integrator.spice (the bottom plates' load to substrate is int_caps's own)
+xcapa csla csra suma outa 0 int_caps
 xcl1a outa 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcl2a outa 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-ccsla csla  0 30f
+ccsla csla  0 5f
 ccsra csra  0 5f
 csuma suma  0 8f
 crmda rmida 0 3f
-couta outa  0 105f
+couta outa  0 5f
 lbra  outa inna 1e9
 lsma  suma vcm 1e9
 cbra  inna vac 1
@@ -72,18 +70,14 @@ xs4b  csrb vcm   en_off en_offb vdd 0 tgate
 xr1b  sumb rmidb en_on  en_onb  vdd 0 tgate
 xr2b  rmidb outb en_on  en_onb  vdd 0 tgate
 xr3b  rmidb vcm  en_off en_offb vdd 0 tgate
-xcsb  csrb cslb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci1b sumb outb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci2b sumb outb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci3b sumb outb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci4b sumb outb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcapb cslb csrb sumb outb 0 int_caps
 xcl1b outb 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcl2b outb 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-ccslb cslb  0 30f
+ccslb cslb  0 5f
 ccsrb csrb  0 5f
 csumb sumb  0 8f
 crmdb rmidb 0 3f
-coutb outb  0 105f
+coutb outb  0 5f
 lbrb  sumb innb 1e9
 cbrb  innb vac 1
 

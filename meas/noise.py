@@ -23,13 +23,10 @@ vhi  hi 0 {vdd}
 xbias iref hi 0 hi 0 vbn vbp vcn vcp vdd 0 ddsb_bias
 xdac fold_a fold_b vbp hi hi 0 0 0 0 0 0 hi hi hi hi hi vdd 0 trim_dac
 xota vcm sum vout fold_a fold_b vbn vbp vcn vcp vdd 0 ota_cfc
-* p2: Cs's left plate on vcm (the noise input), its right plate on the summing node
+* p2: Cs's left plate on vcm (the noise input), its right plate (csr) on the summing node; Cs and Ci
+* are the int_caps leaf
 vsig csl vcm dc 0 ac 1
-xcs  sum csl sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci1 sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci2 sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci3 sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci4 sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcaps csl sum sum vout 0 int_caps
 * DC path for the operating point only: noiseless, far below the band
 rdc  sum vout 1e12 noisy=0
 * next stage, 2 pF

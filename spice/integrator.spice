@@ -45,23 +45,23 @@ xsr1  rmid sum  rst_d rst_b vdd vss tgate
 xsr2  rmid vout rst_d rst_b vdd vss tgate
 xsr3  rmid vcm  rst_b rst_d vdd vss tgate
 
-* --- capacitors: Cs one unit, Ci four units in parallel (repeated instances, one draw each)
-xcs   csr csl  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci1  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci2  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci3  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xci4  sum vout sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* --- capacitors: the int_caps leaf (xschem/int_caps.sch, layout/int_caps.tcl): Cs one unit (csr top,
+* csl bottom), Ci four units (sum top, vout bottom), 1 pF cap_mim_m3_1 units, bottom plates on the
+* driven nodes; its dummies and p-tap ring on vss
+xcaps csl csr sum vout vss int_caps
 
 * --- op-amp, switched bias, trim DAC
 xota  vcm sum vout fold_a fold_b vbn vbp vcn vcp vdd vss ota_cfc
 xbias iref bp_d bp_b bn_d bn_b vbn vbp vcn vcp vdd vss ddsb_bias
 xdac  fold_a fold_b vbp bn_d t5_d t4_d t3_d t2_d t1_d t0_d t5_b t4_b t3_b t2_b t1_b t0_b vdd vss trim_dac
 
-* --- estimated loads: MIM bottom plate to substrate (met3 over field, about 0.04 fF/um2 plus
-* fringe: 25 fF a unit) and wiring (about 5 fF a node at this size)
-ccsl_w  csl  vss 30f
+* --- estimated loads: the wiring between the leaves only (about 5 fF a node at this size; sum, which
+* reaches the op-amp, S3, the reset T and int_caps, 8 fF). The MIM bottom plates' load to substrate
+* is int_caps's own: about 21 fF on csl and 82 fF on vout in its extracted netlist (layout/int_caps.tcl),
+* none in its schematic
+ccsl_w  csl  vss 5f
 ccsr_w  csr  vss 5f
 csum_w  sum  vss 8f
 crmid_w rmid vss 3f
-cvout_w vout vss 105f
+cvout_w vout vss 5f
 .ends integrator

@@ -152,8 +152,9 @@ Stability of ota_cfc in the integrator's two feedback loops, bias on, trim code 
   and the reset T-switch open (T middle node on vcm).
 - Reset loop (rst_int): the T-switch closed, so out feeds the summing node directly (unity
   feedback); S3 and S4 open.
-- Capacitors are cap_mim_m3_1 units and switches tgate cells, connected as in
-  spice/integrator.spice, with the same estimated wire loads. Enables come from 1 kohm sources;
+- Cs and Ci are the int_caps leaf and the switches tgate cells, connected as in
+  spice/integrator.spice, with the same estimated wire loads (the wiring between leaves only; the
+  bottom plates' load to substrate comes with int_caps's extracted netlist). Enables come from 1 kohm sources;
   each loop has its own ddsb_bias and trim_dac.
 - Each loop is broken at the op-amp's (-) input: a 1 F capacitor feeds the AC test signal into inn,
   a 1 GH inductor closes the loop at DC (transfer: from out, since Ci passes no DC; the summing node
@@ -268,6 +269,26 @@ On-resistance of the tgate switch at 0.5, 0.8 and 1.1 V.
 Cost: one operating point: the whole signoff sim at ss took 0.79 s wall, 1.5 s of CPU (signoff sim
 signoff/ullint.toml tgate_ron --corner ss --samples 0, schematic, run build/style-after-tgate_ron,
 2026-12-25).
+
+## cap_ratio (benches/cap_ratio.sp)
+
+Charge gain of the capacitor array int_caps alone (signoff/int_caps.toml, row cap_ratio): the charge
+into the summing node per volt on Cs's driven plate (csl) over that per volt on vout; 1/4 by design.
+
+- Two copies of int_caps, each with csr and sum held together at vcm = 0.8 V by one source (as S3
+  joins them in the transfer, with the op-amp holding the summing node), through a 0 V meter on each.
+  Copy A: csl driven through 1 kohm (DC vdd/2, the input range's middle), vout held at 0.8 V through
+  1 kohm; copy B: vout driven, csl held.
+- One AC point at 10 kHz, where the source resistances (1 kohm against 1 to 4 pF, 4 ns) change the
+  charge by under 1e-6: each holding source's current is j w times the charge per volt, and
+  g = Re(i_A / i_B), ratio_error_pct = 100 |g / 0.25 - 1|. Coupling from csl or vout into csr or sum
+  (in the extracted netlist) enters g; coupling to vss goes to the driving sources and does not.
+- Also printed: g_quad (the ratio's quadrature part, about 5e-5 from the source resistances), cs_pf
+  and ci_pf (from the same currents), csr_share_a and sum_share_b (the share of copy A's charge that
+  enters through csr, of copy B's through sum: 1 when the plates are wired as meant).
+
+Cost: one AC point; the whole signoff run of signoff/int_caps.toml (DRC, LVS, extraction, three
+corners) took about 10 s wall (2026-12-26).
 
 ## function (benches/function.sp)
 
@@ -439,6 +460,9 @@ printed as such:
   the reset and the duty cycle remove the noise; 1 GHz: far past the loop's bandwidth). When p2
   opens, Cs leaves with the charge Cs v_sum, which enters Ci as the signal's charge Cs (vin - vcm)
   does: v_sum is therefore already referred to the input.
+
+The deck's Cs and Ci are the int_caps leaf, csr tied to sum (S3 closed in p2); it lists int_caps in
+its cells, so the extracted array is used once ullint.toml gives int_caps its layout.
 
 Run as a command bench: writes a deck in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 runs ngspice, prints amp_uv, ktc_uv and "noise_uv = ...", and exits non-zero if anything fails.

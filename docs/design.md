@@ -78,10 +78,13 @@ rst_int closes the reset T-switch (sum to vout, unity feedback); while it is ope
 node sits on vcm, so the leakage across the open T comes from a node at the summing node's level.
 Every control arrives as one logic wire from the controller and is buffered here by two kit
 inverters, which give both polarities with real edges; the trim bits likewise.
-Capacitors are cap_mim_m3_1 units of 1 pF (W = L = 22.2 um: (22.2 + 0.15)^2 x 2 fF/um2 = 1.0 pF),
-top plate (c0) on the summing-node side, bottom plate (c1) on a driven node.
-Wire loads and the MIM bottom plates' capacitance to substrate are estimates (C*_w), to be
-replaced by extraction.
+Cs and Ci are the leaf int_caps (xschem/int_caps.sch, drawn by layout/int_caps.tcl): cap_mim_m3_1
+units of 1 pF (W = L = 22.2 um: (22.2 + 0.15)^2 x 2 fF/um2 = 1.0 pF), Cs one unit, Ci four, top plate
+(c0) on the summing-node side (csr, sum), bottom plate (c1) on a driven node (csl, vout); its vss
+takes the array's dummies and p-tap ring. The bottom plates' capacitance to substrate belongs to
+int_caps: its extracted netlist has it (21 fF on csl, 82 fF on vout), its schematic does not.
+The loads here (C*_w) are estimates of the wiring between the leaves only (5 fF a node, 8 fF on
+sum, 3 fF on the T's middle node), to be replaced when the channel is drawn.
 
 ## spice/ullint.spice
 
@@ -234,6 +237,33 @@ To follow a schematic change: edit the device table, the islands' finger pattern
 stops when a device's fingers in the patterns differ from its dnf, when a dummy is not shorted, when
 two groups, two rails or two trunks of different nets come too near, when a trunk comes too near a
 capacitor of other nets, or when a trunk finds nothing of its net.
+```
+
+## layout/int_caps.tcl
+
+```
+int_caps layout: the integrator's capacitor array drawn in Magic by script (hand-written), run by
+`make layout` as the other blocks; writes build/layout/int_caps.gds and its .mag cells (int_caps*).
+LAYOUT_DRC=1 (and LAYOUT_DRCBOX=1) print Magic's full DRC.
+
+A script of its own, not layout/draw.tcl (whose rows, rails and m3 trunks serve transistors: an m3
+trunk can't reach the middle unit, m3 being the bottom plates' layer), with draw.tcl's conventions
+and its five small procedures. Each capacitor size is drawn once by the kit's procedure
+(sky130::sky130_fd_pr__cap_mim_m3_1_draw) and placed by its origin:
+  5 x 5 plates: the middle 3 x 3 of 22.2 um units (Cs in the middle, the four Ci on the diagonals,
+  dummies on the rest), round them edge dummies as long as a unit and 5 um across (5 x 5 at the
+  corners); met3 plates 1.2 um apart across, 1.6 um apart down (room for the top plates' via4)
+  met2 below   csl and vout: a via2 column in each unit's met3 margin right of its capm
+  met3         bottom plates
+  met4         top plates; a stub up from each used top plate to its via4; every dummy wholly
+               covered (top plate on bottom plate: shorted, dropped by LVS), joined to a frame over
+               the p-tap ring (vss)
+  met5 above   csr and sum
+The kit's p-tap guard ring round the array ties the substrate to vss; via stacks join it to the
+frame. Ports: csr, vout leave at the top, sum, csl at the bottom, labelled at their ends on their
+metal; vss on the frame.
+To follow a schematic change: edit the plan (letters S, I, d) and the nets of each letter; the script
+stops unless it places 1 Cs and 4 Ci.
 ```
 
 ## layout/plot.py

@@ -211,6 +211,50 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   signoff/ota_cfc.toml and signoff/ddsb_bias.toml gave SIGNOFF PASS, and the planted layout fault,
   now a patch of draw.tcl, was caught by lvs (2026-12-25).
 
+### Layout of int_caps (layout/int_caps.tcl)
+- A script of its own, not draw.tcl: an m3 trunk can't reach Cs, which has units on all four sides
+  (m3 is the bottom plates' layer). The plates' nets leave below (met2: csl, vout, via2 in the met3
+  margin right of each capm) and above (met5: csr, sum), so the plates shield the driven nets from
+  the held ones; every Cs and Ci unit has a dummy on each side. Edge dummies 5 um across, not a
+  unit's 22 um: 9,516 um2 instead of about 15,600.
+- Dummies: LVS drops them. Both plates on vss (met4 over the whole dummy joins its top plate to the
+  kit's via3 strip), and signoff's compare drops a device whose ends are one net: 25 MIM devices
+  extracted, 20 of them vss to vss, LVS match with the five of the schematic. No dummy in the
+  schematic; vss is a port for the dummies and the p-tap ring.
+- Magic "Can't overlap those layers" at each via4 placed at a top plate's centre: the whole met4 top
+  plate lies over the kit's MIM contact (mimcc), which Magic can't stack a via on. Fix: the via4 just
+  above each plate, joined to it by a met4 stub (as draw.tcl's stubs), the rows 1.6 um apart
+  instead of 1.2.
+- The vss label fell on a via stack of the p-tap ring (Magic moved it to via3). Fix: on the met4
+  frame's corner.
+- signoff refused the first cap_ratio deck: it never used {vdd}, which the row's corners set, and the
+  locked row has no reason to give. Fix: csl's DC level is vdd/2, the middle of the input range (the
+  kit's MIM model has no voltage coefficient, so only the operating point moves).
+- ngspice "indexing a scalar (frequency)" in the one-point AC run. Fix: frequency without an index.
+- Extraction adds 44.0 fF from each unit's top plate to its bottom plate (met4 over met3 through the
+  capm; ddsb_bias's extracted netlist has 63.6 fF vcp to vdd and 65.5 fF vcn to vss beside its two
+  units, that and their wiring): Cs reads 1.043 pF and Ci 4.173 pF
+  at tt extracted, 0.999 and 3.996 on the schematic (cap_ratio's cs_pf, ci_pf). Every unit carries
+  the same, so the ratio keeps; the channel's capacitors are 4.4% larger extracted. What differs:
+  sum to vout 176.82 fF against 4 x 44.04 = 176.15 for Cs's pair: 0.67 fF where met5 sum crosses the
+  Ci's met3 margins, the ratio error of 0.016%. csl to sum 0.005 fF, csr to vout 0.003 fF, csl to
+  vout 0.26 fF; bottom plates to vss (the substrate under the p-tap ring) 21.4 fF on csl, 82.3 on
+  vout (the old estimates: 25 a unit).
+- Result (signoff run -j 2 signoff/int_caps.toml, extracted layout, c parasitics, 2026-12-26): SIGNOFF
+  PASS; DRC 0 errors (the kit's KLayout deck and Magic's full rules), LVS match, 9516 um2, 387.5 fF
+  of wiring; cap_ratio ratio_error_pct 0.0156 / 0.0139 / 0.0176 % at tt / ss / ff (g 0.249961 /
+  0.249965 / 0.249956), against 0.5 %; on the schematic (signoff sim signoff/int_caps.toml cap_ratio
+  --schematic) 1.2e-6 / 1.5e-6 / 0.9e-6 % (g 0.25).
+- Channel at tt (signoff sim signoff/ullint.toml BENCH --corner tt, ota_cfc and ddsb_bias extracted,
+  2026-12-26), with the five capacitors and their bottom-plate estimates in spice/integrator.spice
+  (before), with int_caps's schematic and the wiring estimates only (schematic), and with int_caps
+  extracted (a copy of signoff/ullint.toml with int_caps's layout key, not kept):
+  settle_ns 742.8 / 767.1 / 774.2 (restore_ns 307.4 / 305.8 / 304.1); loop pm_deg 84.70 / 84.57 /
+  85.05, ugf_mhz 6.21 / 6.44 / 6.03, pm_reset_deg 73.80 / 73.03 / 73.76; noise_uv 125.9 / 125.9 /
+  124.1 (amp_uv 87.0 / 87.0 / 84.4; the noise deck had no bottom-plate estimates). The schematic
+  lost 100 fF on vout and 25 fF on csl; extracted, both come back and Cs and Ci grow 4.4%. Why
+  settle_ns rises by 24 ns with less load on vout was not traced; the margin at tt is 226 ns.
+
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
   "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
