@@ -254,6 +254,9 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   124.1 (amp_uv 87.0 / 87.0 / 84.4; the noise deck had no bottom-plate estimates). The schematic
   lost 100 fF on vout and 25 fF on csl; extracted, both come back and Cs and Ci grow 4.4%. Why
   settle_ns rises by 24 ns with less load on vout was not traced; the margin at tt is 226 ns.
+  At ss with int_caps extracted (the same copy, --corner ss): settle_ns 857.3, restore_ns 313.1,
+  against 840 in signoff/pending's settle_aim_800ns (before int_caps); the ss runs before and with
+  the schematic were not made.
 
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
