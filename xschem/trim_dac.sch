@@ -571,46 +571,3 @@ C {devices/lab_pin.sym} 1060 1590 0 1 {name=l106 lab=s0}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l107 lab=t0_b}
 C {devices/lab_pin.sym} 1060 1560 0 1 {name=l108 lab=vss}
 T {MB0: see MA0.} 1170 1500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1900 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} 0 1870 0 1 {name=l109 lab=dd}
-C {devices/lab_pin.sym} 0 1930 0 1 {name=l110 lab=vss}
-C {devices/capa.sym} 120 1900 0 0 {name=Cw2 value=10f m=1}
-C {devices/lab_pin.sym} 120 1870 0 1 {name=l111 lab=gline}
-C {devices/lab_pin.sym} 120 1930 0 1 {name=l112 lab=vss}
-C {devices/capa.sym} 240 1900 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} 240 1870 0 1 {name=l113 lab=u5}
-C {devices/lab_pin.sym} 240 1930 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 360 1900 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 360 1870 0 1 {name=l115 lab=s5}
-C {devices/lab_pin.sym} 360 1930 0 1 {name=l116 lab=vss}
-C {devices/capa.sym} 480 1900 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 480 1870 0 1 {name=l117 lab=u4}
-C {devices/lab_pin.sym} 480 1930 0 1 {name=l118 lab=vss}
-C {devices/capa.sym} 600 1900 0 0 {name=Cw6 value=2f m=1}
-C {devices/lab_pin.sym} 600 1870 0 1 {name=l119 lab=s4}
-C {devices/lab_pin.sym} 600 1930 0 1 {name=l120 lab=vss}
-C {devices/capa.sym} 720 1900 0 0 {name=Cw7 value=2f m=1}
-C {devices/lab_pin.sym} 720 1870 0 1 {name=l121 lab=u3}
-C {devices/lab_pin.sym} 720 1930 0 1 {name=l122 lab=vss}
-C {devices/capa.sym} 840 1900 0 0 {name=Cw8 value=2f m=1}
-C {devices/lab_pin.sym} 840 1870 0 1 {name=l123 lab=s3}
-C {devices/lab_pin.sym} 840 1930 0 1 {name=l124 lab=vss}
-C {devices/capa.sym} 960 1900 0 0 {name=Cw9 value=2f m=1}
-C {devices/lab_pin.sym} 960 1870 0 1 {name=l125 lab=u2}
-C {devices/lab_pin.sym} 960 1930 0 1 {name=l126 lab=vss}
-C {devices/capa.sym} 1080 1900 0 0 {name=Cw10 value=2f m=1}
-C {devices/lab_pin.sym} 1080 1870 0 1 {name=l127 lab=s2}
-C {devices/lab_pin.sym} 1080 1930 0 1 {name=l128 lab=vss}
-C {devices/capa.sym} 1200 1900 0 0 {name=Cw11 value=2f m=1}
-C {devices/lab_pin.sym} 1200 1870 0 1 {name=l129 lab=u1}
-C {devices/lab_pin.sym} 1200 1930 0 1 {name=l130 lab=vss}
-C {devices/capa.sym} 1320 1900 0 0 {name=Cw12 value=2f m=1}
-C {devices/lab_pin.sym} 1320 1870 0 1 {name=l131 lab=s1}
-C {devices/lab_pin.sym} 1320 1930 0 1 {name=l132 lab=vss}
-C {devices/capa.sym} 1440 1900 0 0 {name=Cw13 value=2f m=1}
-C {devices/lab_pin.sym} 1440 1870 0 1 {name=l133 lab=u0}
-C {devices/lab_pin.sym} 1440 1930 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} 1560 1900 0 0 {name=Cw14 value=2f m=1}
-C {devices/lab_pin.sym} 1560 1870 0 1 {name=l135 lab=s0}
-C {devices/lab_pin.sym} 1560 1930 0 1 {name=l136 lab=vss}
-T {Cw1..Cw14: estimated wire loads (10 fF on gline, which runs past all 74 gates; 2 fF elsewhere), to be replaced by extraction.} -440 2020 0 0 0.22 0.22 {}
