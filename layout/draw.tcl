@@ -1,7 +1,7 @@
 # Block drawing shared by the layout scripts
 
 # default the tables a block may leave out
-foreach {v dflt} {straps {} pins {} caps {} capplan {} bare {}} {
+foreach {v dflt} {straps {} pins {} caps {} capplan {} bare {} trimrails 0} {
     if {![info exists $v]} {set $v $dflt}
 }
 
@@ -220,6 +220,18 @@ proc railrank {n} {
 }
 proc railcmp {a b} {return [expr {[railrank $a] - [railrank $b]}]}
 proc addnet {listvar n} {upvar $listvar l; if {$n ne "-" && [lsearch $l $n] < 0} {lappend l $n}}
+# the x span of a net's connections on one rail of a row
+proc span {arr n x} {
+    upvar $arr a
+    if {![info exists a($n)]} {set a($n) [list $x $x]} else {set a($n) [list [expr {min([lindex $a($n) 0], $x)}] [expr {max([lindex $a($n) 1], $x)}]]}
+}
+# a rail runs the row's whole width, or with trimrails = 1 (a block's choice) only over its own
+# connections, the ring net's rails aside (they reach over the ring); trunks draw rails out to them
+proc railspan {arr n cx x1 ringnet} {
+    upvar $arr a
+    if {!$::trimrails || $n eq $ringnet || ![info exists a($n)]} {return [list $cx $x1]}
+    return [list [g [expr {[lindex $a($n) 0] - 0.3}]] [g [expr {[lindex $a($n) 1] + 0.3}]]]
+}
 
 # place each group's rows top down, then its ring
 load $cell -silent
@@ -238,6 +250,8 @@ foreach grp $floorplan {
         set hmax 0
         set gnetsrow {}
         set snetsrow {}
+        array unset gspan
+        array unset sspan
         foreach isl $row {
             foreach {gname_ isl_ fingers kind wf l} [lindex $ISPEC $ii] break
             incr ii
@@ -289,6 +303,7 @@ foreach grp $floorplan {
                 set y [g [expr {$yg0 + [lsearch $gnetsrow $n] * $RP}]]
                 rect m1 [expr {$xg - 0.13}] [expr {$pt - 0.23}] [expr {$xg + 0.13}] $y
                 via1_at $xg $y
+                span gspan $n $xg
             }
             array unset lastpad
             foreach sxp [dict get $m strips] n $snets {
@@ -297,6 +312,7 @@ foreach grp $floorplan {
                 set y [g [expr {$yb - $SG - [lsearch $snetsrow $n] * $RP}]]
                 rect m1 [expr {$xs - 0.115}] [expr {$yb + 0.1}] [expr {$xs + 0.115}] $y
                 via1_at $xs $y
+                span sspan $n $xs
                 # two strips of one net on one rail closer than a pad and m1's spacing (a short
                 # island's end strips): join their pads, which would leave a notch
                 if {[info exists lastpad($y)] && $xs - $lastpad($y) < 0.32 + 0.14} {
@@ -307,9 +323,9 @@ foreach grp $floorplan {
         }
         # record the row's rails and step down to the next row
         set k 0
-        foreach n $gnetsrow {lappend grails [list $n [g [expr {$yg0 + $k * $RP}]] $cx $x1]; incr k}
+        foreach n $gnetsrow {lappend grails [list $n [g [expr {$yg0 + $k * $RP}]] {*}[railspan gspan $n $cx $x1 $ringnet]]; incr k}
         set k 0
-        foreach n $snetsrow {lappend grails [list $n [g [expr {$yb - $SG - $k * $RP}]] $cx $x1]; incr k}
+        foreach n $snetsrow {lappend grails [list $n [g [expr {$yb - $SG - $k * $RP}]] {*}[railspan sspan $n $cx $x1 $ringnet]]; incr k}
         set ytop [expr {$yb - $SG - ([llength $snetsrow] - 1) * $RP - $RW/2 - $ROWGAP}]
     }
     # draw the ring on its centre line

@@ -157,10 +157,12 @@ set floorplan [list \
 # block's left edge the ports: bn_en, the bit lines t_k, fold_a, then vdd and vbp; fold_a and fold_b
 # stand mirrored about S, the bit lines t_k and t_k_b one column further out (tcol, tbcol: a short
 # trunk in each bit's row). A net that joins the column to the array has a trunk beside the column
-# and one over the array's left end, joined by an m4 strap: the array's rails (its whole width) reach
-# the second without running into the column's rails. gline's trunk beside the column is the
-# shortest (its strap at the MSG row) and the farthest from bn_en, fold_a, fold_b and the bit lines;
-# over the array it lies next to the vss trunk.
+# and one over the array, joined by an m4 strap, so that the array's rails never run into the
+# column's: gline's over the array's left end (its rails span every row's gates anyway), next to the
+# vss trunk, and beside the column the farthest from bn_en, fold_a, fold_b and the bit lines, its
+# strap level with the MSG row; dd's and the unit drains' over the centre column, their straps above
+# the array, so that a rail of the centre single is a stub and a pair's runs only between its two
+# sides (with trimrails below).
 set trunks {
     {vss    U1.r       {U1 U2 U3}    0.6}
     {vss    U1.l       {U1 U2 U3}    0.6}
@@ -173,21 +175,21 @@ set trunks {
     {dd     S.r+7.2    {S F}}
     {gline  S.r+7.9    S}
     {gline  U1.l+1.0   {U1 U2 U3}}
-    {dd     U1.l+1.7   {U1 U2 U3}}
+    {dd     U1.l+74.4  {U1 U2 U3}}
     {vdd    F.l-0.5    F        0.6}
     {vbp    F.l-1.6    F}
 }
 # Straps (m4, horizontal): {NET Y X0 X1}: S's vss joins the array's above the block; the others join
-# the two trunks of a net (from beside the column to over the array's left end), gline's level with
-# its rail in the MSG row, dd's below S, away from gline's.
+# the two trunks of a net: gline's level with its rail in the MSG row, dd's and the unit drains'
+# above the array, clear of its rails.
 set straps {
     {vss    2.0    -0.4   20.4}
     {gline  -3.0   8.5    26.3}
-    {dd     -42.5  8.5    26.3}
+    {dd     3.0    8.5    96.0}
 }
 # the bit lines and the unit drains, a bit at a time: t_k and t_k_b in their row; u_k's trunk beside
-# the column (most significant nearest fold_b) and over the array (most significant farthest in),
-# and its strap about level with its row in S (6.07 um apart; a trunk runs on to its strap)
+# the column (most significant nearest fold_b) and over the centre column, and its strap above the
+# array (a trunk runs on to its strap)
 set tr {}
 foreach t $trunks {
     foreach {n x g} $t break
@@ -200,17 +202,26 @@ foreach t $trunks {
 set i 0
 foreach k $bits {
     lappend tr [list u$k S.r+[expr {3.0 + 0.7 * $i}] S]
-    lappend tr [list u$k U1.l+[expr {5.9 - 0.7 * $i}] {U1 U2 U3}]
-    lappend straps [list u$k [expr {-9.1 - 6.07 * $i}] 8.5 26.3]
+    lappend tr [list u$k U1.l+[expr {70.2 + 0.7 * $i}] {U1 U2 U3}]
+    lappend straps [list u$k [expr {3.8 + 0.8 * $i}] 8.5 96.0]
     incr i
 }
 set trunks $tr
 
-# Order the rails in every row: gline next to the gates and vss last, so that in the array the vss
-# rails of two rows lie between each gline rail and the row above. In S fold_a lies next to the
-# switches and fold_b just above the vss rail, the unit drains next to fold_a and the steering nodes
-# next to fold_b (coupling each about alike: 16.3 and 17.5 fF of wiring extracted).
+# Order the rails in every row (a gate rail's rank counts up from the gates, a strip rail's down from
+# the diffusion): in the array gline next to the gates with the dummies' vss above it, and below the
+# diffusion vss first, then the drains, so that a vss rail lies between every drain rail and the
+# gates and gline rail of the next row (with the drains first below the diffusion, gline coupled
+# 93 fF into the unit drains, against 17 fF now). In S the steering node, fold_a, vss, fold_b,
+# the unit drain: fold_a and fold_b on either side of a vss rail, vss the top gate rail of every
+# row: 12.0 and 11.4 fF of wiring extracted.
 set railorder {gline * fold_a vss fold_b u5 u4 u3 u2 u1 u0 dd}
+
+# Each rail only over its own connections (and out to its trunk), vss's aside: with the trunks over
+# the centre column dd carries 119 fF of wiring and u5 133 fF (every rail the row's whole width and
+# the trunks at the array's left end: 472 and 282 fF, and gline's line 1.6 us from within 0.5 mV
+# after bias on at tt against 1.26 on the schematic; docs/notes.md).
+set trimrails 1
 
 # ---- draw the block (layout/draw.tcl) ------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]

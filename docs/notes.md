@@ -211,6 +211,77 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   signoff/ota_cfc.toml and signoff/ddsb_bias.toml gave SIGNOFF PASS, and the planted layout fault,
   now a patch of draw.tcl, was caught by lvs (2026-12-25).
 
+### Layout of trim_dac (layout/trim_dac.tcl)
+- Plan: the 93 units (63 and the diode's 30) in 19 rows of a left pair, a centre single and a right
+  pair (a pair is two 0.5/20 fingers about their shared drain strip; the single stands on its own
+  diffusion on the array's axis), a dummy at both ends of every row and a dummy row above and below;
+  the map is point-symmetric about MU0 (the middle row's single), and the script refuses a map whose
+  counts or centroids are off. From Magic's extraction (the device positions in its flat.ext): every
+  bit's centroid lies on MU0's gate within 0.005 um, the diode's 0.15 um below it (its rows +-1 and
+  +-9 carry one rail fewer). The switches stand in a column beside the array, a row a bit (MAk | MSk |
+  MBk between dummies on vss), the feed MF below them.
+- LU.2 (Magic's full rules, 104 errors): one p-tap ring round the whole array left its middle rows
+  more than 15 um from a tap. Fix: three rings of seven rows, cut symmetric about the middle row.
+- met2.2 (16 errors): a unit drain's rail from the array and its rail from the switch column, both
+  drawn out to one trunk between them, lay 0.08 um apart; before that the script refused the
+  column's vss rail running into the array's gline rail. Fix: each such net has a trunk beside the
+  column and one over the array, joined by an m4 strap; the column's vss joins the array's by a
+  strap above the block.
+- fold_a and fold_b unequal: the first cut gave them 11.0 and 13.9 fF of wiring; bn_en's trunk beside
+  fold_a's coupled 2.1 fF into it (0.03 fF into fold_b), the unit drains' rails beside fold_b's 5 fF.
+  Fix: fold_a and fold_b trunks mirrored next to the column, the bit lines one column out, bn_en 4 um
+  away; vss dummies at both ends of every switch row (their rails also tie the column's ring, tied
+  only through the substrate before); the rail order steering node, fold_a, vss, fold_b, unit drain:
+  12.0 and 11.4 fF (fold_a to bn_en 0.83 fF, to t_k 1.30 fF; fold_b to t_k_b 1.08 fF).
+- gline coupled 93 fF into the unit drains while their rails lay first below the diffusion. Fix: vss
+  first below the diffusion: 17 fF.
+- Held line slower with the block drawn: with every rail the row's whole width and the array's
+  trunks at its left end, the diode's drain dd carried 472 fF of wiring (the schematic estimated
+  2 fF), u5 282 fF, gline 1.0 pF (10 fF estimated). dd falls in every off-phase and shares its charge
+  with gline when MSG closes. Settle deck (signoff sim settle of a temporary copy of ullint.toml with
+  trim_dac's layout key, against signoff/ullint.toml; ota_cfc and ddsb_bias extracted; 2026-12-26):
+  at tt dac_line_ns 1614 against 1264 with trim_dac's schematic, settle_ns 797.9 against 742.8,
+  restore_ns 327.8 against 303.9; at ss dac_line_ns 1943 against 1259, settle_ns 794.4 against 834.5.
+  Fix: layout/draw.tcl's new option trimrails (a block's choice, off by default: a rail only over its
+  own connections and out to its trunk, vss's aside; the 31 .mag cells of ota_cfc, ddsb_bias and
+  tgate are unchanged line for line, timestamps aside) and the trunks of dd and the unit drains over
+  the centre column, their straps above the array: dd 119 fF, u5 133 fF, gline 894 fF. Same runs:
+  at tt dac_line_ns 1474, settle_ns 783.2, restore_ns 319.4, dac_drop_mv 66.8 (73.5 on the schematic);
+  at ss 1180, 805.1, 329.1, 58.9 (1259, 834.5, 311.5, 65.3). Left: at tt the line comes back 210 ns
+  later than on the schematic; gline's 0.9 pF lies in the units' gate contacts and their rails (the
+  rail pitch is draw.tcl's).
+- dac_dnl missed on the first cut (signoff run -j 2 signoff/trim_dac.toml, 2026-12-26, extracted):
+  SIGNOFF FAIL, 0.70 / 0.78 / 0.62 LSB at tt / ss / ff, all at sample 11 (ss sample 17 0.50). Cause:
+  the circuit's spread, not the drawing. dac_levels on the schematic (signoff sim --schematic, tt,
+  --seed 1, 2, 3: 60 samples) gives a sigma of 0.19 LSB for the DNL at code 32 (3 sigma 0.57, against
+  DR-4's 0.5 LSB at 3 sigma) and one sample above 0.5 (0.52); the first cut's 60 extracted samples
+  a sigma of 0.18 to 0.26 by set and two above 0.5. Extraction numbers the devices in its own order, so sample k is another die than
+  on the schematic: of nine 20-sample sets at tt (schematic, first and final cut, seeds 1-3) four
+  have a sample above 0.455, which fails at ss (ss reads about 1.1 times tt). The final cut (the same
+  units; its devices numbered otherwise by the switch rows' dummies) draws a passing set at seeds
+  1-20; with --seed 3 it reads 0.47 at tt and 0.518 at ss. Not fixed: the circuit is the schematic's.
+  Design run (not kept): units 1.0/20, twice the gate area (the table's W column doubled, the same
+  map; LVS match, LU.2 fails with seven-row rings): sigma 0.148 at code 32, worst 0.40 / 0.46 / 0.34
+  over samples 1-20 (signoff run of a configuration in build/), at twice the gate load on gline,
+  whose recovery RV-7 is measuring.
+- MF drawn as three 0.84/2 fingers (the schematic's nf = 3 device simulates the 2.52 um bin):
+  offset_dc with --samples 0 at tt (temporary copy of ullint.toml, trim_dac extracted) gives a mean
+  step of 0.5040 mV and a DNL of 0.0427 LSB, against 0.5032 mV and 0.0429 LSB with trim_dac's
+  schematic (signoff/ullint.toml, same day; README: 0.043 LSB).
+- Bench dac_levels: the folding nodes held at vdd - 0.24 V, the level of the gain fixture at vout
+  0.8 V (a copy of benches/gain.sp printing v(fold_a), v(fold_b), ota_cfc, ddsb_bias and trim_dac
+  extracted: 1.561 / 1.422 / 1.710 V at tt / ss / ff; ota_gain.sp's nodeset of 1.4 V is only a
+  start); vbp from a kit copy of ddsb_bias's on-state branch (1.181 / 0.814 / 1.563 V, the gain
+  fixture's 1.180 / 0.813 / 1.563); a DC operating point a code, refused unless the inverters and
+  bn_en reached their levels.
+- Result (signoff run -j 2 signoff/trim_dac.toml, 2026-12-26, extracted layout, c parasitics):
+  SIGNOFF PASS; DRC 0 errors (the kit's KLayout deck and Magic's full rules), LVS match, 16146 um2
+  (169.4 x 95.2 um), 1347 fF of wiring; dac_dnl worst 0.430 / 0.469 / 0.390 LSB at tt / ss / ff,
+  all at sample 7 (means 0.18 / 0.20 / 0.16), a passing draw as above; nominal (signoff sim
+  dac_levels --samples 0): mean step 79.96 / 75.81 / 84.67 nA, full scale 5038 / 4776 / 5334 nA,
+  DNL 0.035 / 0.031 / 0.037 LSB. Not run: the whole channel with trim_dac extracted, other than the
+  settle and offset_dc runs above.
+
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
   "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
