@@ -9,12 +9,23 @@ xota  inp inn out fold_a fold_b vbn vbp vcn vcp vddo 0 ota_cfc
 xcl1  out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcl2  out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* ---- bias fixture (ddsb_bias's on-state devices) ----
+* ---- bias fixture (ddsb_bias's on-state devices as drawn: one instance a finger, since ngspice
+* bins a device with nf > 1 by its total width, while the drawn fingers extract one by one) ----
 iref  vddb vbn 1u
 xmb0  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xmb1  vbp vbn pb 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145
-xmsp  pb vddb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xmpd  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=5.04 l=2 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 nrd=0.0575 nrs=0.0575
+xmb1a  vbp vbn pb 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1b  vbp vbn pb 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1c  vbp vbn pb 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp  pb vddb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpd1  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd2  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd3  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd4  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd5  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd6  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd7  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd8  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd9  pdx vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpdc vbp vcp pdx vddb sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 xmb2  vcp vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xmcp1 cpx vcp vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
@@ -24,8 +35,10 @@ xmcm2 vcn vcp cmx vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.12
 xmcn1 vcn vcn cnx 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 xmcn2 cnx vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
-* ---- trim DAC at code 32 (fixture: trim_dac's feed, diode and units) ----
-xmf   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2 nf=3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0.1151 nrs=0.1151
+* ---- trim DAC at code 32 (fixture: trim_dac's feed as its three drawn fingers, diode and units) ----
+xmf1   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmf2   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmf3   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=30
 vida  fold_a sa 0
 vidb  fold_b sb 0
