@@ -79,7 +79,7 @@ flow:
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
-DRAWN := ota_cfc ddsb_bias tgate
+DRAWN := ota_cfc ddsb_bias tgate sa_comp
 layout: $(DRAWN:%=build/layout/%.gds)
 .PRECIOUS: build/layout/%.gds
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

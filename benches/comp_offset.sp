@@ -31,13 +31,11 @@ rst st st_i 1k
 xit1 st_i vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_1
 xit2 strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
 
-* S5 and S6 (b, the low-leakage side, on the caps) and their 1 pF MIM caps (2 fF/um2 x (22.2 + 0.15)^2 um2),
-* top plates on the held nodes
+* S5 and S6 (b, the low-leakage side, on the held nodes)
 xs5 vo vhold hold hold_b vdd vss tgate
 xs6 vo vsamp samp samp_b vdd vss tgate
-xch vhold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcs vsamp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* the comparator holds the two 1 pF MIM caps (top plates on vsamp and vhold)
 xcomp vsamp vhold strobe cmp vdd vss sa_comp
 * next stage: a kit inverter
 xiload cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__inv_1

@@ -1,7 +1,7 @@
 # Block drawing shared by the layout scripts
 
 # default the tables a block may leave out
-foreach {v dflt} {straps {} pins {} caps {} capplan {} bare {}} {
+foreach {v dflt} {straps {} pins {} caps {} capplan {} bare {} grouporder {}} {
     if {![info exists $v]} {set $v $dflt}
 }
 
@@ -111,10 +111,13 @@ proc island_cell {kind wf l nf} {
 }
 
 # Name the source/drain net of every strip of an island: each finger joins its drain and source; a dummy
-# joins its two strips (shorted).
-proc strip_nets {fingers dnet} {
+# joins its two strips (shorted). The first finger's source comes first where it can, its drain with
+# flip (an island's fifth field), which mirrors a one-finger island.
+proc strip_nets {fingers dnet {flip ""}} {
     set n [llength $fingers]
-    foreach first {sd ds} {
+    set firsts {sd ds}
+    if {$flip eq "flip"} {set firsts {ds sd}}
+    foreach first $firsts {
         set s [lrepeat [expr {$n + 1}] {}]
         set ok 1
         set seen 0
@@ -213,9 +216,12 @@ proc resolve {spec} {
         default {die "placement $spec?"}
     }
 }
+# a group named in grouporder ({GROUP ORDER ...}) orders its rails by its own list, others by railorder
 proc railrank {n} {
-    set i [lsearch -exact $::railorder $n]
-    if {$i < 0} {set i [lsearch -exact $::railorder *]}
+    set order $::railorder
+    if {[dict exists $::grouporder $::gname]} {set order [dict get $::grouporder $::gname]}
+    set i [lsearch -exact $order $n]
+    if {$i < 0} {set i [lsearch -exact $order *]}
     return $i
 }
 proc railcmp {a b} {return [expr {[railrank $a] - [railrank $b]}]}
@@ -241,7 +247,7 @@ foreach grp $floorplan {
         foreach isl $row {
             foreach {gname_ isl_ fingers kind wf l} [lindex $ISPEC $ii] break
             incr ii
-            foreach {letters map dnet gap} $isl break
+            foreach {letters map dnet gap flip} $isl break
             if {$gap eq ""} {set gap $IGAP}
             set cname [island_cell $kind $wf $l [llength $fingers]]
             set m $ISL($cname)
@@ -249,7 +255,7 @@ foreach grp $floorplan {
             set ox [g [expr {$x - [dict get $m cx0]}]]
             set x [expr {$ox + [dict get $m cx1]}]
             # name the island's strip and gate nets
-            set snets [strip_nets $fingers $dnet]
+            set snets [strip_nets $fingers $dnet $flip]
             set gnets {}
             set i 0
             foreach f $fingers {

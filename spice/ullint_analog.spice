@@ -13,13 +13,11 @@ xdsb  samp_b vss vss vdd vdd samp_d sky130_fd_sc_hd__inv_1
 xdca  strobe vss vss vdd vdd strb_b sky130_fd_sc_hd__inv_1
 xdcb  strb_b vss vss vdd vdd strb_d sky130_fd_sc_hd__inv_2
 
-* S5 and S6 with their capacitors: one 1 pF MIM unit each, bottom plate on vss
+* S5 and S6; their capacitors (one 1 pF MIM unit each, bottom plate on vss) are in sa_comp
 xs5   vout vhold hold_d hold_b vdd vss tgate
 xs6   vout vsamp samp_d samp_b vdd vss tgate
-xch   vhold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsm  vsamp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* comparator: inp = vsamp, inn = vhold
+* comparator with the two hold capacitors: inp = vsamp, inn = vhold
 xcmp  vsamp vhold strb_d cmp vdd vss sa_comp
 
 * estimated wiring loads, equal on both decision nodes

@@ -4,16 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {sa_comp: StrongARM latch, inverters and a NOR set-reset latch.
+T {sa_comp: StrongARM latch, inverters, a NOR set-reset latch and the two hold capacitors.
 strobe low: precharge; xa, xb, da, db and tail at vdd, tail switch off, cmp holds.
 strobe high: evaluate; the rising edge decides. cmp = 1 when inp > inn at the strobe.
 inp > inn: M1 draws more, da and xa fall first, xa ends low, xb high;
 xa low sets the latch (s high, cmp = 1), xb low resets it (r high, cmp = 0).
-Decision path: vhold (inn) and vsamp (inp), each 1 pF, each through an alike tgate.
-Schematic figures (comp_offset bench, path offset incl. S5, S6):
-offset sigma 0.81 / 0.79 / 0.89 mV at tt / ss / ff (30 samples each);
-decision with 1 mV at ss, 1.62 V, -40 C: 66 ns at a 0.5 V common mode,
-4 ns at 0.8 and 1.1 V.} -460 -460 0 0 0.3 0.3 {}
+Decision path: vhold (inn, C2) and vsamp (inp, C1), each 1 pF, each through an alike tgate.
+comp_offset bench (path offset incl. S5, S6; 30 samples each), 2026-12-26:
+schematic: offset sigma 1.06 / 1.02 / 1.10 mV at tt / ss / ff; decision with 1 mV at
+ss, 1.62 V, -40 C: 59 ns at a 0.5 V common mode, 3.4 / 5.0 ns at 0.8 / 1.1 V;
+drawn (layout/sa_comp.tcl, extracted): sigma 0.92 mV at tt, decision 3.6 ns at tt;
+at ss 125 ns at 0.5 V (the budget is 100: docs/notes.md), 5.2 / 5.0 ns at 0.8 / 1.1 V.
+sa_offset bench (sa_comp alone, extracted): sigma 0.80 / 0.78 / 0.83 mV.} -460 -460 0 0 0.3 0.3 {}
 T {M1, M2 nfet_01v8_lvt 48/2, nf=8 (6 um fingers):
 lvt so that the pair conducts at a 0.5 V input
 common mode, ss, 1.62 V, -40 C. W x L = 96 um2:
@@ -52,8 +54,6 @@ latch; s and r drive the outer pfet of each stack.
 nfets 0.42/0.15, hvt pfets 0.84/0.15 (inverters) and
 1.26/0.15 (NOR, two in series); cmp drives a kit
 inverter with full swing.} 980 -460 0 0 0.22 0.22 {}
-T {Cw1..Cw9: estimated wire load, 2 fF each,
-alike on each side of the latch.} -460 680 0 0 0.22 0.22 {}
 C {devices/ipin.sym} -440 -240 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -440 -210 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -440 -180 0 0 {name=p3 lab=strobe}
@@ -474,12 +474,6 @@ C {devices/lab_pin.sym} 1620 50 0 1 {name=l107 lab=qb}
 C {devices/lab_pin.sym} 1580 80 0 0 {name=l108 lab=cmp}
 C {devices/lab_pin.sym} 1620 110 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1620 80 0 1 {name=l110 lab=vss}
-C {devices/capa.sym} 400 620 0 0 {name=Cw8 value=2f m=1}
-C {devices/lab_pin.sym} 400 590 0 0 {name=l111 lab=s}
-C {devices/lab_pin.sym} 400 650 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} 500 620 0 0 {name=Cw9 value=2f m=1}
-C {devices/lab_pin.sym} 500 590 0 0 {name=l113 lab=r}
-C {devices/lab_pin.sym} 500 650 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 240 0 0 {name=M19
 W=1
 L=0.15
@@ -498,24 +492,16 @@ C {devices/lab_pin.sym} 220 210 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l92 lab=strobe}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l93 lab=tail}
 C {devices/lab_pin.sym} 220 240 0 1 {name=l94 lab=vdd}
-C {devices/capa.sym} -300 620 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} -300 590 0 0 {name=l77 lab=xa}
-C {devices/lab_pin.sym} -300 650 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} -200 620 0 0 {name=Cw2 value=2f m=1}
-C {devices/lab_pin.sym} -200 590 0 0 {name=l79 lab=xb}
-C {devices/lab_pin.sym} -200 650 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} -100 620 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} -100 590 0 0 {name=l81 lab=da}
-C {devices/lab_pin.sym} -100 650 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 0 620 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 0 590 0 0 {name=l83 lab=db}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} 100 620 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 100 590 0 0 {name=l85 lab=tail}
-C {devices/lab_pin.sym} 100 650 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 200 620 0 0 {name=Cw6 value=2f m=1}
-C {devices/lab_pin.sym} 200 590 0 0 {name=l87 lab=cmp}
-C {devices/lab_pin.sym} 200 650 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} 300 620 0 0 {name=Cw7 value=2f m=1}
-C {devices/lab_pin.sym} 300 590 0 0 {name=l89 lab=qb}
-C {devices/lab_pin.sym} 300 650 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 640 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 610 0 1 {name=l77 lab=inp}
+C {devices/lab_pin.sym} -300 670 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 610 0 1 {name=l79 lab=inn}
+C {devices/lab_pin.sym} 0 670 0 1 {name=l80 lab=vss}
+T {C1, C2: the hold capacitors, 1 pF MIM each
+((22.2 + 0.15)^2 um2 x 2 fF/um2): C1 holds vsamp
+(inp), C2 vhold (inn) in the channel. Top plate
+(the first terminal, capm) on the held node, bottom
+plate (m3) on vss: the held node is shielded from
+the substrate. Identical, side by side in the
+layout, so kickback and injection stay common mode.} 60 580 0 0 0.22 0.22 {}

@@ -91,6 +91,16 @@ flow/layout_png.py from the GDS of `make flow`; 2026-12-25):
 |---|---|---|
 | ![ota_cfc layout](docs/ota_cfc_layout.png) | ![ddsb_bias layout](docs/ddsb_bias_layout.png) | ![ullint_ctrl layout](docs/ctrl_layout.png) |
 
+sa_comp (50 x 77 um, 3846 um2; the comparator with its two 1 pF hold capacitors, mirror-symmetric,
+input pair as a cross-quad; 2026-12-26). Alone on its extracted layout (`signoff run
+signoff/sa_comp.toml`): SIGNOFF PASS, sa_offset sigma 0.80 / 0.78 / 0.83 mV at tt / ss / ff (30
+samples, limit 2; 1.22 / 1.19 / 1.38 on its schematic); in the channel's decision path (comp_offset at
+tt, 30 samples, sa_comp extracted) 0.92 mV and 3.6 ns, against 1.06 mV and 2.6 ns on the schematic the
+same day (docs/notes.md, Layout of sa_comp). The channel's rows in the table above ran with sa_comp's
+schematic.
+
+![sa_comp layout](docs/sa_comp_layout.png)
+
 ## Set-up and the two commands
 
 The project runs on a machine with the chip tools on PATH (xschem, ngspice 45 with d_cosim,
@@ -103,7 +113,7 @@ then runs the tests; after that:
     make check    # the tests: build, pytest, signoff run on each configuration, then signoff/pending (about 20 minutes on 8 cores)
 
 `make build` makes the netlists from the xschem leaves, the controller's d_cosim and kit-cell builds,
-the layouts of ota_cfc and ddsb_bias (Magic scripts in layout/) and the benches' control sources
+the layouts of ota_cfc, ddsb_bias, tgate and sa_comp (Magic scripts in layout/) and the benches' control sources
 (build/benches/, from the timing table rtl/ctrl_timing.py); nothing generated is committed
 but the plots, each of which names its generator. Longer runs outside CI: `make crossings` (each
 block's shortest bench at the crossings, about 20 minutes on 4 cores) and `make power-ff` (the power
@@ -128,7 +138,7 @@ comparator sense reversed caught by logic_bench).
 | folder | holds |
 |---|---|
 | xschem/ | leaf cells, one a file: ota_cfc, ddsb_bias, trim_dac, tgate, sa_comp (sizes explained beside the devices) |
-| layout/ | Magic scripts that draw ota_cfc and ddsb_bias with the kit's device procedures; the plot script |
+| layout/ | Magic scripts that draw ota_cfc, ddsb_bias, tgate and sa_comp with the kit's device procedures; the plot script |
 | spice/ | upper levels: integrator, ullint_analog, ullint (with the controller through d_cosim), ctrl_cosim |
 | rtl/ | ullint_ctrl (sequencer and offset search), its clock cells, its timing table (ctrl_timing.py), the synthesis script and the kit-cell netlist generator |
 | benches/ | ngspice decks, one a bench; figure names are the locked limits'; controls.py (the control sources of settle, droop and bias_restore, from the timing table); crossings.sh |

@@ -230,7 +230,7 @@ Cost: not timed on its own (it runs inside ullint's spec check, 976 s of CPU in 
 
 ## comp_offset (benches/comp_offset.sp)
 
-Input offset and decision time of the decision path (S5, S6, both hold caps, sa_comp).
+Input offset and decision time of the decision path (S5, S6, and sa_comp with its two hold caps).
 
 - A source standing for the integrator output (1 kohm) is stored on vhold by S5 (hold), then moved
   by a differential step and stored on vsamp by S6 (samp); the strobe fires with both caps isolated.
@@ -255,6 +255,31 @@ Input offset and decision time of the decision path (S5, S6, both hold caps, sa_
 Cost: about 6 s a run (90 runs in CI; 6.5 s wall, 7.3 s of CPU for the whole signoff sim at tt,
 schematic, run build/style-after-comp_offset, 2026-12-25); the 49-decision staircase takes 5.2 s of
 the 6.0 s of analysis (docs/notes.md).
+
+## sa_offset (benches/sa_offset.sp)
+
+Input offset and decision time of sa_comp alone, with its two hold capacitors (hand-written deck). The
+bench holds no other project cell, so that the row sa_offset is met on sa_comp's extracted layout.
+
+- Inputs: inn on a source at v0 (0.8 V) and inp on a source at v0 plus the staircase, each through
+  1 kohm into its 1 pF hold capacitor (time constant 1 ns), so a step has settled long before the
+  strobe. The strobe comes from a pulse through 1 kohm and two kit inverters (inv_1, then inv_2), as in
+  the channel; cmp drives a kit inverter.
+- Each decision as in comp_offset (a 9-tick period): inp moves at tick 3.25, the strobe rises at
+  tick 7 for one tick, inp returns at tick 8.5.
+- 1. Search: the step walks up a staircase of 49 decisions from -6 to +6 mV in 0.25 mV. offset_mv
+  (signed: inp - inn at which cmp turns to 1) lies midway between the last 0 and the first 1. No
+  offset_mv is printed, so the row fails, when the threshold lies outside the staircase or cmp
+  changes more than three times (near the threshold a decision may come out either way within the
+  simulator's accuracy; a change or two more there still place the offset within a step).
+- 2. Decision time: three decisions at offset -1, +1, -1 mV on a 0.2 ns step; decision_ns is the
+  longer of the two cmp edges from the strobe's rise.
+- reltol 1e-4 (comp_offset's note). Known-answer check: `--at dplant=0.002` moves offset_mv by
+  -2 mV (-0.125 to -2.125 on the schematic at tt); `--at dplant=0.01` prints no offset_mv.
+- Prints offset_mv and decision_ns.
+
+Cost: about 6 s a run; sa_comp.toml's whole sign-off (90 runs, two at once) 3 m 8 s wall, 6 m 5 s of
+CPU (2026-12-26).
 
 ## tgate_ron (benches/tgate_ron.sp)
 

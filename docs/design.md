@@ -96,8 +96,9 @@ simulation time (docs/notes.md) and add nothing that the power bench does not sh
 ## spice/ullint_analog.spice
 
 ullint_analog: the analog level of ullint (upper level, hand-written SPICE).
-The integrator, the hold and sample paths (S5 + 1 pF, S6 + 1 pF, identical so that injection and
-kickback are common mode at the comparator, DR-2) and the StrongARM comparator.
+The integrator, the hold and sample switches S5 and S6 and the StrongARM comparator, which holds the
+two 1 pF capacitors (S5 + 1 pF, S6 + 1 pF, identical so that injection and kickback are common mode at
+the comparator, DR-2).
 cmp = 1 means vsamp > vhold: the integrator ramp rose over the 30 transfers of a bit.
 
 ## rtl/rtl.mk
@@ -165,11 +166,14 @@ build/benches/BENCH_controls.spice). What each bench does with them is in docs/b
 
 ## layout/draw.tcl
 
-Drawing procedures and the drawing itself, shared by the block scripts layout/ota_cfc.tcl and
-layout/ddsb_bias.tcl (hand-written). A block script sets its tables (cell, outdir, devices, groups,
-trunks, railorder, and where it has them straps, pins, caps, capplan, bare) and then sources this
-file, which draws the block and writes build/layout/CELL.gds; the block scripts' sections below say
-how a block is drawn.
+Drawing procedures and the drawing itself, shared by the block scripts layout/ota_cfc.tcl,
+layout/ddsb_bias.tcl, layout/tgate.tcl and layout/sa_comp.tcl (hand-written). A block script sets its
+tables (cell, outdir, devices, groups, trunks, railorder, and where it has them straps, pins, caps,
+capplan, bare, grouporder) and then sources this file, which draws the block and writes
+build/layout/CELL.gds; the block scripts' sections below say how a block is drawn. grouporder
+({GROUP ORDER ...}) gives a group a rail order of its own in place of railorder; an island's fifth
+field, flip, puts its first finger's drain before its source (a one-finger island drawn as the mirror
+of its twin). Neither changes a block that does not use it.
 
 ## layout/ota_cfc.tcl
 
@@ -236,9 +240,34 @@ two groups, two rails or two trunks of different nets come too near, when a trun
 capacitor of other nets, or when a trunk finds nothing of its net.
 ```
 
+## layout/sa_comp.tcl
+
+```
+sa_comp layout: the StrongARM comparator, its inverters and set-reset latch and its two 1 pF hold
+capacitors drawn in Magic by script (hand-written), with layout/draw.tcl. Run by `make layout`;
+writes build/layout/sa_comp.gds. LAYOUT_DRC=1 also runs Magic's full DRC, LAYOUT_RAILS=1 lists every
+rail.
+
+Mirror-symmetric about one vertical axis (x = 25.06 um, between the two capacitors): the A side
+(inp, da, xa, s, qb) left of it, the B side right. From the top: the core's pfets (P) and nfets (NL),
+each side's inverter and NOR gate in two small groups beside them (LPA/LNA, LPB/LNB, the B side's the
+mirror image of the A side's), the input pair as a cross-quad in two rows of a ring each (NP1: M1 then
+M2; NP2: M2 then M1), then C1 (inp) and C2 (inn) side by side, top plates on the inputs, bottom plates
+on vss. Rail orders per group (grouporder) put each pair's rails among alike neighbours and exchange
+the sides between P and NL and between NP1 and NP2; trunks of a pair sit at mirror positions; m4
+straps carry xa and xb out to their columns and qb and cmp across the top. inp and inn run only
+through the pair's rows to the capacitors, away from strobe, cmp and the latch's nets.
+
+To follow a schematic change: edit the device table, the islands and the trunks; group positions,
+trunk and strap coordinates are numbers (um) worked out from the printed rings so that every group is
+centred on the axis. After a change compare each pair net's extracted capacitance with its mirror's
+(build/extracted/sa_comp.spice from `signoff extract signoff/sa_comp.toml sa_comp`): the offset moves
+about 1 mV per fF of imbalance on da/db and up to 8 mV per fF between xa/xb and strobe.
+```
+
 ## layout/plot.py
 
-Generates docs/CELL_layout.png (ota_cfc, ddsb_bias): a plot of a drawn block's layout
+Generates docs/CELL_layout.png (ota_cfc, ddsb_bias, sa_comp): a plot of a drawn block's layout
 (build/layout/CELL.gds) in the kit's KLayout colours, with the implant and marker layers hidden. Run
 by `make layout-png` with $PYTHON_EXE (the Python that has the klayout module). Usage: plot.py
 LAYOUT.gds OUT.png.

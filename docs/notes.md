@@ -211,6 +211,69 @@ vcn/vcp branches, which the off-phase budget (0.5 uA) does not allow.
   signoff/ota_cfc.toml and signoff/ddsb_bias.toml gave SIGNOFF PASS, and the planted layout fault,
   now a patch of draw.tcl, was caught by lvs (2026-12-25).
 
+### Layout of sa_comp (layout/sa_comp.tcl)
+- The hold capacitors moved into sa_comp (C1 on inp, C2 on inn, top plates on the held nodes) and its
+  Cw loads out. The kit's MIM model has a mismatch of its own, so each seed draws another die:
+  comp_offset on the schematic reads 1.06 / 1.02 / 1.10 mV at tt / ss / ff (`signoff sim
+  signoff/ullint.toml comp_offset --corner X --samples 30`, 2026-12-26), 0.81 / 0.79 / 0.89 before. A
+  sigma of 30 samples carries about 13 % of standard error: 100 seeds of sa_offset at tt read 1.01 mV
+  on the schematic and 0.88 mV extracted (`signoff sim signoff/sa_comp.toml sa_offset --corner tt
+  --samples 100`, with and without --schematic, the final layout).
+- First draw: the pair's rows stacked their strip rails da, vss, tail, db, so tail lay beside db's
+  rail only (db-tail 12.9 fF, da-tail 7.4 fF): nominal offset +2.6 / +1.9 / -2.6 mV at tt / ss / ff
+  extracted, -0.125 mV on the schematic (sa_offset, `--samples 0`). Fix: a rail order per group
+  (draw.tcl's grouporder): tail between da and db, NP2's order NP1's with the sides exchanged, as its
+  fingers are: -0.375 mV at every corner.
+- The offset moves about 1 mV per fF of da-xa imbalance and 6 to 8 mV per fF of xa/xb-strobe
+  imbalance (the integration phase gains only about 6 before the latch): with every extracted
+  coupling set equal to its mirror's, in a copy of the netlist, the offset came back to the
+  schematic's -0.01 mV (tt, 0.02 mV staircase). Causes met: strobe's gate wires crossing xa's rail
+  only; a trunk of a pair longer than its mirror's beside a common neighbour (da's 4.5 um longer than
+  db's, beside xa's: +1.4 fF); one-finger islands always drawn source first, so that M4 was a copy of
+  M3, not its mirror, and other nets faced each other across the gaps (da-s 0.71 fF, db-r 0.36).
+  Fixes: strobe's rail next to the devices, the pairs' rails as a palindrome, NL's order P's with the
+  sides exchanged, trunks 1 um apart; draw.tcl's island flag flip (drain first) on the B side;
+  dummies on vss beside Mt.
+- Decision with 1 mV at ss, 1.62 V, -40 C and a 0.5 V common mode (the architecture's budget,
+  100 ns; comp_offset `--at v0=0.5` on a copy of ullint.toml with sa_comp's layout): 160 ns extracted,
+  59 ns on the schematic. The wiring put 29 fF on xa and xb and 25 to 28 fF on s, r, qb and cmp (the
+  schematic estimated 2 fF); each inverter's output rail beside its input's (xa-s 9.4 fF, Miller)
+  cost 28 ns alone (couplings zeroed in a copy of the extracted netlist).
+- With xa's rail beside qb's instead (10.4 fF), decisions alternated near the threshold (cmp changed
+  9 times on sa_offset's staircase at tt): qb and cmp hold the last decision and kicked it into the
+  next. Fix: each side's inverter and NOR gate in two groups of their own beside the core (LPA/LNA,
+  LPB/LNB, mirror images; m4 straps for xa, xb, qb, cmp), so that s, r, qb and cmp have no rail in the
+  core: 132 ns; s and r 10.07 fF each.
+- xa's rail beside xb's in the middle of each stack (5.6 fF): the supply rail between them, P and NL
+  mirrored: 125 ns (xa, xb 22.3 fF). The 100 ns budget stays missed (Rows and budgets not met).
+- sa_offset's staircase toggled at the threshold at ff, within the simulator's accuracy (cmp changed
+  3 times in 6 of 30 samples of an earlier draw; the same run outside signoff's start-up file, once).
+  Fix: the deck gives no offset_mv only when cmp changes more than three times or the threshold lies
+  outside the staircase (checked with `--at dplant=0.01`: no offset_mv).
+- inp's and inn's gate rails lie side by side in each pair row: 7.6 fF between the held nodes (0.7 %).
+  comp_offset's first decision follows an operating point where both caps float at 0.81 V; at
+  v0 = 0.5 V S6's sampling step couples -2.2 mV into the isolated vhold, so that decision comes out 1
+  and only the falling edge is timed. In the channel vhold follows 0.7 % of vsamp's change between
+  two samples. Couplings of inp and inn to strobe, cmp, qb, s and r: none extracted; to xa, xb 0.007 fF.
+- Bins: M1/M2's 6 um fingers use nfet_01v8_lvt's 5.05..7 um bin, the schematic's W = 48, nf = 8 its
+  7..100 um bin; the kit's Vt mismatch scales with total area, so each device's sigma is the same
+  (0.56 mV). Every other device is drawn as one finger, as in the schematic.
+- Result (`signoff run -j 2 signoff/sa_comp.toml`, extracted layout, c parasitics, 2026-12-26): SIGNOFF
+  PASS; DRC 0 errors (the kit's KLayout deck and Magic's full rules), LVS match, 3846 um2 (50.12 x
+  76.73 um), 307 fF of wiring (57.8 and 57.9 fF of it from the top plates to vss). sa_offset sigma
+  0.80 / 0.78 / 0.83 mV at tt / ss / ff (30 samples, limit 2), mean +0.32 / +0.28 / +0.55 mV, decision
+  3.3 / 4.9 / 2.7 ns (mean); on the schematic 1.22 / 1.19 / 1.38 mV (`--schematic --samples 30`).
+  Nominal offset +0.175 / +0.175 / +0.425 mV extracted (0.05 mV staircase), -0.01 mV on the schematic.
+- Channel's decision path with sa_comp extracted, tgate on its schematic (comp_offset `--corner tt
+  --samples 30` on a copy of ullint.toml with sa_comp's layout key, not committed, 2026-12-26): offset
+  sigma 0.92 mV, decision 3.6 ns (3.4..3.6 over the samples, sigma 0.09 ns); on the schematic the same
+  day 1.06 mV and 2.6 ns (sigma 0.10 ns). At ss (nominal): 5.2 / 5.0 ns at 0.8 / 1.1 V, 125 ns at 0.5 V
+  (schematic 3.4 / 5.0 / 59 ns). Not run: comp_offset's samples at ss and ff extracted, the crossings.
+- layout/draw.tcl gained two options, both additive: grouporder (a rail order per group) and an
+  island's fifth field flip. The 31 .mag cells of ota_cfc, ddsb_bias and tgate are the same line for
+  line before and after, timestamps aside; `signoff run -j 2 signoff/ota_cfc.toml` gave SIGNOFF PASS,
+  its planted draw.tcl fault caught by lvs (2026-12-26).
+
 ### offset_dc deck
 - In ngspice's control language `let const.x = ...` cannot create a vector in the const plot: `RHS
   "abs(const.osv)" invalid`. Fix: every result vector is made in const before the loop.
@@ -656,6 +719,14 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   wall, 822 s of CPU.
 
 ## Rows and budgets not met
+
+- Comparator decision at ss, 1.62 V, -40 C and a 0.5 V common mode with 1 mV (architecture budget
+  100 ns, not a row; comparator_decision is met at 0.8 V): 125 ns with sa_comp extracted, 59 ns on its
+  schematic (comp_offset `--at v0=0.5`, 2026-12-26). Tried in the layout (Layout of sa_comp): the
+  logic out of the core, the latch nodes' neighbours (160 -> 132 -> 125 ns). In the 132 ns draw, a
+  copy of the extracted netlist without any wiring capacitance decided in 58 ns, without the latch
+  nodes' alone in 95 ns: a latch drawn with local wires, not rails across the row, or a stronger latch
+  or inverters, would be the next attempts. At 0.8 V, where the calibration decides, 5.2 ns.
 
 - noise (stretch, 120 uV): 125.6 uV at tt on the schematic, an estimate (meas/noise.py): kT/C of the
   two sampling phases on 1 pF, 91.0 uV, and the summing node's noise in the transfer loop, 86.5 uV,

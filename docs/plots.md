@@ -33,6 +33,9 @@ Corners as the runs name them: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and c
   printed cal_cycles 195.07, trim_code 31, residual_mv 0.48 (signed -0.48), step_mv 2.38.
 - **docs/ota_cfc_layout.png, docs/ddsb_bias_layout.png**: the drawn blocks' layouts. Made by `make
   layout-png` (layout/plot.py from build/layout/CELL.gds of `make layout`), 2026-12-25.
+- **docs/sa_comp_layout.png**: sa_comp's layout. Made by layout/plot.py from build/layout/sa_comp.gds
+  of `make layout` (`$PYTHON_EXE layout/plot.py build/layout/sa_comp.gds docs/sa_comp_layout.png`),
+  2026-12-26.
 - **docs/ctrl_layout.png**: the controller's routed block. Made by flow/layout_png.py from the GDS of
   `make flow`, 2026-12-25.
 
