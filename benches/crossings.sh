@@ -3,7 +3,18 @@
 set -euo pipefail
 jobs=${1:-4}
 out=build/crossings
-benches=${CROSS_BENCHES:-"gain loop settle droop comp_offset tgate_ron offset_dc"}
+benches=${CROSS_BENCHES:-"gain loop settle droop comp_offset tgate_ron offset_dc sa_offset dac_levels cap_ratio"}
+# the drawn leaves' benches run from benches/design.toml (their rows are in their own configurations),
+# with their rows' mismatch samples; the channel's from the crossing's configuration, with its rows'
+leaf_samples() {
+  case "$1" in
+    sa_offset) echo "--samples 30" ;;
+    dac_levels) echo "--samples 20" ;;
+    cap_ratio) echo "--samples 0" ;;
+    *) echo "" ;;
+  esac
+}
+export -f leaf_samples
 # list the crossings: name | configuration | corner | --at arguments
 crossings="ss_1v98|signoff/ullint.toml|ss|--at vdd=1.98
 ff_1v62|signoff/ullint.toml|ff|--at vdd=1.62
@@ -21,8 +32,10 @@ done <<< "$crossings"
 run_one() {
   IFS='|' read -r name cfg corner at b <<< "$1"
   d="build/crossings/$name/$b"; mkdir -p "$d"
+  extra=$(leaf_samples "$b")
+  [ -n "$extra" ] && cfg=benches/design.toml
   # shellcheck disable=SC2086
-  if signoff sim "$cfg" "$b" --corner "$corner" $at --out "$d" > "$d.log" 2>&1; then
+  if signoff sim "$cfg" "$b" --corner "$corner" $at $extra --out "$d" > "$d.log" 2>&1; then
     echo "ran $name $b"
   else
     echo "FAILED $name $b (see $d.log)"; return 1

@@ -170,13 +170,19 @@ build/benches/BENCH_controls.spice). What each bench does with them is in docs/b
 ## layout/draw.tcl
 
 Drawing procedures and the drawing itself, shared by the block scripts layout/ota_cfc.tcl,
-layout/ddsb_bias.tcl, layout/tgate.tcl and layout/sa_comp.tcl (hand-written). A block script sets its
+layout/ddsb_bias.tcl, layout/tgate.tcl, layout/trim_dac.tcl and layout/sa_comp.tcl (hand-written). A block script sets its
 tables (cell, outdir, devices, groups, trunks, railorder, and where it has them straps, pins, caps,
 capplan, bare, grouporder) and then sources this file, which draws the block and writes
 build/layout/CELL.gds; the block scripts' sections below say how a block is drawn. grouporder
 ({GROUP ORDER ...}) gives a group a rail order of its own in place of railorder; an island's fifth
 field, flip, puts its first finger's drain before its source (a one-finger island drawn as the mirror
-of its twin). Neither changes a block that does not use it.
+of its twin). Neither changes a block that does not use it. trimrails 1 (layout/trim_dac.tcl) draws
+each rail only over its own net's strips and out to its trunk (vss rails full width). The kinds are
+nfet, nfetlvt, pfet, pfetlvt and pfethvt; an island of more than one finger at L < 0.26 um (where the
+kit alternates the gate contacts above and below the diffusion, under the strips' wires) is drawn
+with every gate contact on top and the pads joined into one bar, so its gates must be one net (the
+script stops otherwise); two strips of one net on one rail closer than 0.46 um get their via pads
+joined.
 
 ## layout/ota_cfc.tcl
 
@@ -241,6 +247,39 @@ To follow a schematic change: edit the device table, the islands' finger pattern
 stops when a device's fingers in the patterns differ from its dnf, when a dummy is not shorted, when
 two groups, two rails or two trunks of different nets come too near, when a trunk comes too near a
 capacitor of other nets, or when a trunk finds nothing of its net.
+```
+
+## layout/tgate.tcl
+
+```
+tgate layout: the transmission-gate switch drawn in Magic by script (hand-written), with
+layout/draw.tcl, by `make layout`; writes build/layout/tgate.gds.
+
+Two groups: the pfet M2 in an n-well ring (vdd), the nfet M1 below it in a p-tap ring (vss), each
+beside a dummy island with every terminal on its ring's net (LVS drops it; its strips give the ring
+net the rail that the supply trunk takes). M1's two 0.6 um fingers share their drain strip on b, the
+held side. Rails and trunks put a and b apart (the supply rail between their rails, the gate trunks
+between their trunks): what couples a to b goes round the open switch onto the held node.
+```
+
+## layout/trim_dac.tcl
+
+```
+trim_dac layout: the 6-bit current trim DAC drawn in Magic by script (hand-written), with
+layout/draw.tcl (trimrails 1: a row's rails run only over their own net's strips and out to its
+trunk, so the unit drains and the diode's drain carry no more rail than they need), by `make layout`;
+writes build/layout/trim_dac.gds.
+
+The 93 units (63 and the diode's 30, each one 0.5/20 finger, one device in the extracted netlist)
+in 19 rows of a left pair, a centre single and a right pair, dummies at the rows' ends and a dummy
+row above and below; the plan is a map of letters, point-symmetric about MU0, which the script
+checks (every device's count and centroid) before it draws. The array is cut into three p-tap rings
+(latch-up distance). The switches stand in a column beside it, one row a bit (MAk | MSk | MBk,
+mirrored so that fold_a and fold_b take the outer strips), the feed MF below them in an n-well.
+gline reaches the switch column only at MSG.
+
+To follow a schematic change: edit the device table, the map and the trunks; the script stops when
+a device's units in the map differ from its dnf or a centroid leaves the centre.
 ```
 
 ## layout/int_caps.tcl
