@@ -38,7 +38,9 @@ xcl1  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcl2  vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .csparam vsup={vdd}
-.param tdw=5u
+* a code's dwell: 7 us. With trim_dac drawn its nodes settle with a time constant of about 1.2 us
+* (0.8-1.0 uV in a 5 us dwell's last microsecond at ff, sample 20; 0.06 uV at 8 us)
+.param tdw=7u
 .csparam tdw={tdw}
 * straight to gmin stepping for the first op (direct Newton never converges here); gear, as the
 * trapezoidal rule rang on stiff nodes at long steps (readings 1-2 uV off); trtol 20 and KLU: the

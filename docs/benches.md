@@ -384,7 +384,8 @@ The integrator's input-referred offset and the trim DAC's level at every code, i
 - The deck prints (names fixed): os_code_NN_mv = vout - vcm at code NN (00..63), in mV, one line a
   code, in code order; then os_points = 64, the number of codes read.
 - Method: one DC operating point at code 0 (gmin stepping), then one transient in which the code
-  steps 0, 1, .., 63, 5 us a code (100 ns edges); vout - vcm is read at the end of each code's
+  steps 0, 1, .., 63, 7 us a code (100 ns edges; 5 us until trim_dac was drawn, when its slower
+  nodes left 1.0 uV of drift in a dwell's last microsecond at ff); vout - vcm is read at the end of each code's
   dwell. A settled state with constant sources solves the DC equations: these are the offsets of 64
   separate operating points within 0.1 uV, in under a third of the time (docs/notes.md, DR-9).
 - Options: straight to gmin stepping for the first op (direct Newton never converges here); gear,

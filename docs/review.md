@@ -41,3 +41,22 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 | WR-3 | a trim-step row of 0.4-0.6 mV at every corner can't hold | deck `offset_dc`, run for each seed inside the command bench `cal_model`: the step printed per corner (offset_dc_step, at most 0.7 mV, the project's row), rows on DNL (offset_dc_dnl, at most 0.5 LSB) and range (offset_dc_reach, at least 0) | answered with the core extracted (CI run of ec6cb06, 20 samples a corner): step at most 0.565 / 0.516 / 0.656 mV at tt / ss / ff, worst DNL 0.33 / 0.35 / 0.30 LSB, least reach 13.5 / 11.8 / 16.2 mV; nominal DNL at most 0.046 LSB |
 | WR-5 | a passives crossing can't be an `at` row | corners ss_rclo and ff_rchi in benches/design.toml (never signoff run), run by `make crossings` with the supply and temperature crossings (`--at` on ullint.toml's corners); the one crossing miss kept as the row droop_ff_1v62 | answered: table in docs/notes.md (Crossings) |
 | WR-4 | the same seed is another die in another deck | cal_model's decks (offset_dc, transfer run) instantiate the integrator first, as the channel does; codes and offsets side by side in docs/notes.md (Model against the calibrate bench) | answered in part (CI run of ec6cb06, read from each run folder): the integrator is the first instance drawn in the offset_dc deck, cal_model's transfer run and the calibrate bench's channel, so seed k draws its devices alike; within cal_model the transfer run's reset level equals the offset_dc deck's at code 32 to 0.03 mV in every sample (reset_gap_mv). Against the calibrate bench's two seeds a corner the model picks the same code in 5 of 6 (tt 31, 35; ss 31, 35; ff 31) and code 35 where the transistors picked 33 at ff seed 2; at equal codes the offsets differ by 0.03 to 0.25 mV (calibrate runs at ngspice's default tolerance; docs/notes.md). The comparator is drawn in another deck (comp_offset), so its die differs: not the same seed there |
+
+## Review of the corners, layout and model landings (RV-4..RV-8)
+
+| item | finding, in short | answered by | state |
+|---|---|---|---|
+| RV-4 | a configuration in signoff/ that CI never runs | the design-run configuration moved to benches/design.toml; `make check` runs every configuration in signoff/ (ota_cfc, ddsb_bias, tgate, int_caps, trim_dac, sa_comp, ullint) | fixed |
+| RV-5 | the calibrate bench decides and reads its residual at ngspice's default tolerance | not answered: calibrate still runs at the default tolerance; the offset row is the model's (cal_model, resolved with gear and reltol 1e-4) | open (signoff/pending: calibrate_tolerance) |
+| RV-6 | the demo is silent for eleven minutes | the controller's cosim wrapper prints each change of the trim code and of done; meas/demo.py prints those lines as the run goes (tests/test_demo.py reads them) | fixed; seen in the calibrate runs' logs (each change of the code with its simulated time) |
+| RV-7 | the held trim line, stated by what it must achieve: each code's level in a transfer against offset_dc's DC level | bench trim_levels of benches/design.toml (meas/trim_levels.py, tests/test_trim_levels.py): offset_dc and a four-transfer run at codes 0, 16, 32, 48, 63 of the same die | measured, not met: the transfer's level is 1.7 / 1.9 / 1.8 % above the DC level at tt / ss / ff, 0.53-0.63 LSB at codes 0 and 63 (trim_dac schematic, 2026-12-26; docs/notes.md); traced in part to the held line (+1.1 %, vbp's tail) and to Cs's right-plate capacitance, which a DAC change would not remove; open (signoff/pending: trim_level_transfer) |
+| RV-8 | the plan's Gm and on-current budgets against the design as built | architecture.md's budgets follow the design (Gm >= 130 uS, on-current <= 25 uA); gain bench's i_ota_ua | closed: 137.6 uS (ota_gm, design run) and 23.2 uA at tt; both items left signoff/pending. The noise stretch row's three attempts: docs/notes.md (Rows and budgets not met), the row still missed |
+
+## Review of the plan for the drawn channel and the low-pass (LR-1..LR-4)
+
+| item | finding, in short | answered by | state |
+|---|---|---|---|
+| LR-1 | the low-pass step would measure the op-amps' offsets as gain | the low-pass top and its step bench | open: ullint_lpf is not built yet (signoff/pending: ullint_lpf) |
+| LR-2 | the planted fault trim_dac_bit4_swap patched only the schematic, which the drawn channel no longer simulates | tests/faults/trim_dac_bit4_swap.patch changes the schematic and layout/trim_dac.tcl alike (LVS still matches, the extracted netlist carries the slip); trim_dac_top_bits_swap patches the integrator's instance line | fixed: on a patched copy with trim_dac extracted, offset_dc's nominal DNL 66.0 LSB at tt (limit 0.2; signoff sim, 2026-12-26); the faults check of the CI run below |
+| LR-3 | the low-pass breaks CI's time on a 2-core machine | the low-pass top's benches and their CI time | open: ullint_lpf is not built yet |
+| LR-4 | the low-pass rows' f0 and Q depend on how the step is fitted | the low-pass step bench's fit | open: ullint_lpf is not built yet |
