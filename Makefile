@@ -6,6 +6,8 @@ export PDK_ROOT PDK
 JOBS ?= $(shell nproc)
 CELLS := ota_cfc ddsb_bias trim_dac tgate sa_comp int_caps
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# the drawn leaves: each has a layout script (layout/) and a configuration of kind analog (signoff/)
+DRAWN := ota_cfc ddsb_bias tgate int_caps trim_dac sa_comp
 
 .PHONY: build netlists rtl controls check demo pytest signoff clean crossings power-ff flow plots
 build: netlists rtl layout controls
@@ -79,7 +81,6 @@ flow:
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
-DRAWN := ota_cfc ddsb_bias tgate int_caps trim_dac sa_comp
 layout: $(DRAWN:%=build/layout/%.gds)
 .PRECIOUS: build/layout/%.gds
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

@@ -1,8 +1,9 @@
 # ullint design notes
 
 Design failures met on the way (what failed, its cause, its fix), attempts at missed limits, and the
-cost of the simulations. Figures name the run that made them; all are from the schematic (no block is
-drawn yet) unless said otherwise.
+cost of the simulations. Figures name the run that made them and their view. The older entries
+(before the blocks were drawn) are from the schematic unless they say otherwise; since 2026-12-26 every
+leaf is drawn and the channel's rows run on the extracted leaves (section "The whole channel drawn").
 
 ## Design failures
 
