@@ -780,6 +780,41 @@ Design failures:
   registers and gates from its own clkbuf_2 tree, so every clock pin still sees a kit buffer's edge;
   the flow puts a clkdlybuf4s15_1 on each port.
 
+## The whole channel drawn
+
+Every leaf has a layout script (layout/) and a configuration of kind analog (signoff/) whose one
+locked row holds that leaf alone; ullint.toml gives every leaf its layout key, and the kit's inverters
+(the switches' and trim bits' drivers) their own layouts, extracted (parasitics "c"), so every row of
+ullint.toml simulates extracted netlists; only the wiring between leaves (estimates in spice/) and the
+controller (RTL through d_cosim; the kit-cell netlist, unextracted, in the power bench's logic run)
+are not drawn. The layout sections above give each leaf's failures; the runs of each leaf's own
+configuration (`signoff run signoff/LEAF.toml`, 2026-12-26, extracted):
+
+| leaf | row (locked) | tt | ss | ff | area um2 |
+|---|---|---|---|---|---|
+| tgate | tgate_ron <= 20 kohm | 1.09 | 16.83 | 1.81 | 65 |
+| int_caps | cap_ratio <= 0.5 % | 0.016 | 0.014 | 0.018 | 9516 |
+| trim_dac | dac_dnl <= 0.5 LSB, worst of 20 | 0.430 | 0.469 | 0.390 | 16146 |
+| sa_comp | sa_offset sigma <= 2 mV, 30 samples | 0.80 | 0.78 | 0.83 | 3846 |
+
+What the drawing taught, beyond each block:
+- Model bins: ngspice picks a kit model bin by a device's total W, so a schematic device of nf > 1
+  runs the bin of one wide finger, while its layout extracts nf narrow fingers in another bin. The
+  tgate's Ron (16.2 -> 19.8 kohm at ss) and its leakage (0.44 -> 1.43 pA at ff, 105 C) moved for this
+  alone; benches/ota_gain.sp's bias fixture now draws one instance a finger (MB1, MPD, the DAC feed),
+  as ddsb_bias and trim_dac are drawn (73.3 dB at tt, 74.5 with the old fixture).
+- Magic adds about 44 fF per MIM unit from top plate to bottom plate beside the kit's device (as in
+  ddsb_bias): extracted, Cs reads 1.043 pF and Ci 4.173 pF; the ratio holds (every unit carries it).
+- The offset_dc deck's 5 us a code left 1.0 uV of drift in a dwell's last microsecond at ff, sample
+  20, once trim_dac was extracted (its nodes settle with about 1.2 us; 0.007-0.04 uV on the
+  schematic): the run was refused by its own guard. Fix: 7 us a code (0.003 uV from the DC point at
+  code 63 on that sample).
+- The planted fault trim_dac_bit4_swap, now a patch of the schematic and the layout script alike
+  (LR-2), was not caught in the first whole run: its build was still `make netlists`, so the patched
+  layout script never ran. Fix: `make netlists layout`.
+- `make check` ran only ullint.toml after the leaves' list moved below the line that names their
+  configurations (a `:=` assignment expands at once). Fix: the list stands above it.
+
 ## Simulation cost (DR-9)
 
 Measured with `signoff sim` on this machine (one ngspice thread a run):
