@@ -39,11 +39,11 @@ xmcn2 cnx vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1
 xmf1   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmf2   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmf3   dd vbp vddo vddo sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=30
+xmdd  dd dd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
 vida  fold_a sa 0
 vidb  fold_b sb 0
-xmua  sa dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=32
-xmub  sb dd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 m=31
+xmua  sa dd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xmub  sb dd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31
 
 * ---- servo fixture ----
 lsv   out nsv 1e9

@@ -7,7 +7,7 @@ if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 
 # ---- list the devices (xschem/trim_dac.sch; the reasons for the sizes are there) -----------------
 # W is the total width and nf the finger count, as in the schematic; dnf the fingers drawn, W/dnf
-# wide each, in parallel (netgen merges them). Every unit of the array is one 0.5/20 finger, its own
+# wide each, in parallel (netgen merges them). Every unit of the array is one 1.0/20 finger, its own
 # device in the extracted netlist (one mismatch draw each, as the schematic's repeated instances):
 # MU5 is 32 of them, MDD 30. MF is three 0.84/2 lvt fingers, the op-amp's and the vbp diode's
 # finger. MAk and MBk list their drain and source the other way round from the schematic (a MOS is
@@ -15,13 +15,13 @@ if {[info exists ::env(LAYOUT_OUT)]} {set outdir $::env(LAYOUT_OUT)}
 #   name   kind     W      L     nf  dnf drain  gate   source body
 set devices {
     MF     pfetlvt  2.52   2     3   3   dd     vbp    vdd    vdd
-    MDD    nfet     15     20    30  30  dd     gline  vss    vss
-    MU5    nfet     16     20    32  32  u5     gline  vss    vss
-    MU4    nfet     8      20    16  16  u4     gline  vss    vss
-    MU3    nfet     4      20    8   8   u3     gline  vss    vss
-    MU2    nfet     2      20    4   4   u2     gline  vss    vss
-    MU1    nfet     1      20    2   2   u1     gline  vss    vss
-    MU0    nfet     0.5    20    1   1   u0     gline  vss    vss
+    MDD    nfet     30     20    30  30  dd     gline  vss    vss
+    MU5    nfet     32     20    32  32  u5     gline  vss    vss
+    MU4    nfet     16     20    16  16  u4     gline  vss    vss
+    MU3    nfet     8      20    8   8   u3     gline  vss    vss
+    MU2    nfet     4      20    4   4   u2     gline  vss    vss
+    MU1    nfet     2      20    2   2   u1     gline  vss    vss
+    MU0    nfet     1      20    1   1   u0     gline  vss    vss
     MSG    nfet     0.42   0.15  1   1   dd     bn_en  gline  vss
     MS5    nfet     0.42   0.15  1   1   s5     bn_en  u5     vss
     MS4    nfet     0.42   0.15  1   1   s4     bn_en  u4     vss
@@ -135,10 +135,11 @@ lappend urows $dummyrow
 #      L = 0.15 um an island's gates must be one net); every row between dummies on vss, whose rails
 #      tie the ring.
 #   F  the feed MF, below S in an n-well.
-#   U1, U2, U3  the unit array, right of the column: cut into three groups of seven rows (the dummy
-#      row and rows 1-6, rows 7-13, rows 14-19 and the dummy row), each in its own p-tap ring, since
-#      in one ring its middle lay more than 15 um from a tap (LU.2). The cuts lie symmetric about
-#      the middle row, so the centroids stay on the centre.
+#   U1 .. U5  the unit array, right of the column: cut into five groups of rows (the dummy row and
+#      rows 1-3, rows 4-7, rows 8-12, rows 13-16, rows 17-19 and the dummy row), each in its own p-tap
+#      ring, since a row's diffusion must lie within 15 um of a tap (LU.2): with 1.0 um units three
+#      groups of seven rows left their middles too far. The cuts lie symmetric about the middle row,
+#      so the centroids stay on the centre.
 set srows [list [list {G {G MSG}} [list - {- MSG} vss]]]
 foreach k $bits {
     lappend srows [list [list - [list - MA$k] vss] [list A [list A MA$k]] [list S [list S MS$k]] \
@@ -147,9 +148,11 @@ foreach k $bits {
 set floorplan [list \
     [list S ptap vss 0 0 $srows] \
     [list F nwell vdd left:S below:S:3.0 {{{AAA {A MF}}}}] \
-    [list U1 ptap vss 20.0 top:S [lrange $urows 0 6]] \
-    [list U2 ptap vss left:U1 below:U1:1.5 [lrange $urows 7 13]] \
-    [list U3 ptap vss left:U1 below:U2:1.5 [lrange $urows 14 20]] \
+    [list U1 ptap vss 20.0 top:S [lrange $urows 0 3]] \
+    [list U2 ptap vss left:U1 below:U1:1.5 [lrange $urows 4 7]] \
+    [list U3 ptap vss left:U1 below:U2:1.5 [lrange $urows 8 12]] \
+    [list U4 ptap vss left:U1 below:U3:1.5 [lrange $urows 13 16]] \
+    [list U5 ptap vss left:U1 below:U4:1.5 [lrange $urows 17 20]] \
 ]
 
 # ---- join the nets -------------------------------------------------------------------------------
@@ -164,8 +167,8 @@ set floorplan [list \
 # the array, so that a rail of the centre single is a stub and a pair's runs only between its two
 # sides (with trimrails below).
 set trunks {
-    {vss    U1.r       {U1 U2 U3}    0.6}
-    {vss    U1.l       {U1 U2 U3}    0.6}
+    {vss    U1.r       {U1 U2 U3 U4 U5}    0.6}
+    {vss    U1.l       {U1 U2 U3 U4 U5}    0.6}
     {vss    S.l        S        0.6}
     {bn_en  S.l-4.0    S}
     {tcol   S.l-1.5    S}
@@ -174,8 +177,8 @@ set trunks {
     {tbcol  S.r+1.5    S}
     {dd     S.r+7.2    {S F}}
     {gline  S.r+7.9    S}
-    {gline  U1.l+1.0   {U1 U2 U3}}
-    {dd     U1.l+74.4  {U1 U2 U3}}
+    {gline  U1.l+1.0   {U1 U2 U3 U4 U5}}
+    {dd     U1.l+74.4  {U1 U2 U3 U4 U5}}
     {vdd    F.l-0.5    F        0.6}
     {vbp    F.l-1.6    F}
 }
@@ -202,7 +205,7 @@ foreach t $trunks {
 set i 0
 foreach k $bits {
     lappend tr [list u$k S.r+[expr {3.0 + 0.7 * $i}] S]
-    lappend tr [list u$k U1.l+[expr {70.2 + 0.7 * $i}] {U1 U2 U3}]
+    lappend tr [list u$k U1.l+[expr {70.2 + 0.7 * $i}] {U1 U2 U3 U4 U5}]
     lappend straps [list u$k [expr {3.8 + 0.8 * $i}] 8.5 96.0]
     incr i
 }

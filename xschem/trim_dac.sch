@@ -63,7 +63,7 @@ T {MF feed: three fingers of the OTA's P sources,
 the diode loop's gm takes up gline's residual
 after bias-on within the transfer.} 130 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MDD[29:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
 T {MSG closes the diode (dd to gline) while
 bn_en = 1; least size, least injection.} 1170 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MU5[31:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -122,12 +122,16 @@ C {devices/lab_pin.sym} 1580 -30 0 1 {name=l13 lab=u5}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l15 lab=gline}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
-T {MU5 bit 5: 32 units. unit 0.5/20 (10 um2): sigma(Vt) 1.06 mV.
+T {MU5 bit 5: 32 units. unit 1.0/20 (20 um2): sigma(Vt) 0.75 mV.
 At 39 nA the unit is near weak inversion (gm/Id well
 above the 14/V first assumed), so a unit's current
-varies more than 1.5 %: offset_dc's worst DNL over 20
-samples is 0.38-0.41 LSB (DR-4 budget 0.5 LSB).
-W = 0.5: 0.42/20 has no model at ss (Pclm < 0).} 1690 -60 0 0 0.2 0.2 {}
+varies by several %. With 0.5/20 units (10 um2) the DNL
+at code 32 had a sigma of 0.183 LSB (dac_levels, 60
+samples at ss, schematic): 3 sigma 0.55 against the
+0.5 LSB budget (DR-4), and one of the channel's 60
+dies read 0.529 LSB (offset_dc, ss, extracted). 1.0/20:
+sigma 0.155, worst of 60 0.40 LSB (was 0.48). L = 40
+has no model; 0.42/20 none at ss (Pclm < 0).} 1690 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MS5
 W=0.42
 L=0.15
@@ -187,7 +191,7 @@ C {devices/lab_pin.sym} 1020 260 0 0 {name=l27 lab=t5_b}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l28 lab=vss}
 T {MB5: see MA5.} 1170 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MU4[15:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -264,7 +268,7 @@ C {devices/lab_pin.sym} 1020 520 0 0 {name=l43 lab=t4_b}
 C {devices/lab_pin.sym} 1060 520 0 1 {name=l44 lab=vss}
 T {MB4: see MA4.} 1170 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MU3[7:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -341,7 +345,7 @@ C {devices/lab_pin.sym} 1020 780 0 0 {name=l59 lab=t3_b}
 C {devices/lab_pin.sym} 1060 780 0 1 {name=l60 lab=vss}
 T {MB3: see MA3.} 1170 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=MU2[3:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -418,7 +422,7 @@ C {devices/lab_pin.sym} 1020 1040 0 0 {name=l75 lab=t2_b}
 C {devices/lab_pin.sym} 1060 1040 0 1 {name=l76 lab=vss}
 T {MB2: see MA2.} 1170 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=MU1[1:0]
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1
@@ -495,7 +499,7 @@ C {devices/lab_pin.sym} 1020 1300 0 0 {name=l91 lab=t1_b}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l92 lab=vss}
 T {MB1: see MA1.} 1170 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1300 0 0 {name=MU0
-W=0.5
+W=1.0
 L=20
 nf=1
 mult=1

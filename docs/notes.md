@@ -812,6 +812,21 @@ What the drawing taught, beyond each block:
 - The planted fault trim_dac_bit4_swap, now a patch of the schematic and the layout script alike
   (LR-2), was not caught in the first whole run: its build was still `make netlists`, so the patched
   layout script never ran. Fix: `make netlists layout`.
+- The DAC's DNL missed on one die: the whole CI run of commit f6e82c6 (every leaf extracted) read
+  offset_dc_dnl 0.529 LSB at ss, sample 5 (limit 0.5; 0.08-0.53 over the 60 dies): with trim_dac
+  extracted the seeds draw other dice than on the schematic, and the DAC's own budget (DNL 0.5 LSB at
+  3 sigma, DR-4) was not met: dac_levels on the schematic, 60 samples at ss, DNL at code 32 with a
+  sigma of 0.183 LSB. Fix: units (and the diode's) 1.0/20 in place of 0.5/20, twice the area (L = 40
+  has no model): sigma 0.155, worst of 60 0.40 LSB against 0.48 (the same runs); rows after it
+  (2026-12-26, extracted): dac_dnl worst 0.424 LSB (`signoff run signoff/trim_dac.toml`), and
+  `signoff run signoff/ullint.toml --only spec --items 'offset*'`: offset_dc_dnl worst 0.477 (ss,
+  sample 5), offset_dc_step 0.685 mV at most (ff, sample 2; limit 0.7), reach at least 11.2 mV,
+  offset_cal 0.677 mV at most, offset_cal_span 0.50 mV, nominal DNL 0.10-0.12 LSB. Its costs: the
+  nominal DNL at code 32 rose from 0.03-0.04 to 0.11 LSB (dac_levels, ss, schematic and extracted
+  alike), not traced: widening bit 5's switches MS5, MA5, MB5 to 1.68 um raised it to 0.157 (schematic),
+  so it is not their drop; the 3 sigma budget stays missed (0.58 either way; signoff/pending);
+  gline's load doubles: dac_line_ns 1167 -> 1527 ns at tt (settle, schematic), settle_ns unchanged
+  (775 ns). The array grew to five p-tap rings (LU.2 with the taller rows): 169 x 110 um.
 - `make check` ran only ullint.toml after the leaves' list moved below the line that names their
   configurations (a `:=` assignment expands at once). Fix: the list stands above it.
 

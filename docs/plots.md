@@ -1,9 +1,10 @@
 # Plots
 
 The PNGs in docs/ are generated; none is drawn by hand. Each names its generator and run in its own
-PNG comment (tEXt Comment) and below. The sign-off runs of signoff/ullint.toml take ota_cfc and
-ddsb_bias from their extracted layouts (Magic, kit rules) and every other cell (trim_dac, tgate,
-sa_comp, the kit's cells) from its schematic; signoff labels such a run "met on the schematic".
+PNG comment (tEXt Comment) and below. The runs named 2026-12-25 took ota_cfc and ddsb_bias from
+their extracted layouts (Magic, kit rules) and every other cell (trim_dac, tgate, sa_comp, the kit's
+cells) from its schematic; signoff labels such a run "met on the schematic". Runs named 2026-12-26 or
+later take every leaf and the kit's inverters from their extracted layouts.
 Corners as the runs name them: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and capacitors high; ff
 1.98 V, 105 C, resistors and capacitors low.
 
@@ -33,6 +34,10 @@ Corners as the runs name them: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and c
   printed cal_cycles 195.07, trim_code 31, residual_mv 0.48 (signed -0.48), step_mv 2.38.
 - **docs/ota_cfc_layout.png, docs/ddsb_bias_layout.png**: the drawn blocks' layouts. Made by `make
   layout-png` (layout/plot.py from build/layout/CELL.gds of `make layout`), 2026-12-25.
+- **docs/tgate_layout.png, docs/int_caps_layout.png, docs/trim_dac_layout.png**: the other drawn
+  leaves' layouts. Made by `make layout-png` (layout/plot.py from build/layout/CELL.gds of `make
+  layout`), 2026-12-26. layout/plot.py draws neither met5 nor the MIM's top-plate layer, so
+  int_caps's picture shows the plates and the met2 lines but not csr's and sum's met5 lines.
 - **docs/sa_comp_layout.png**: sa_comp's layout. Made by layout/plot.py from build/layout/sa_comp.gds
   of `make layout` (`$PYTHON_EXE layout/plot.py build/layout/sa_comp.gds docs/sa_comp_layout.png`),
   2026-12-26.
