@@ -81,14 +81,18 @@ Open-loop DC gain of ota_cfc alone, over a 0.5 to 1.1 V output (hand-written dec
 no other project cell, so that the row is met on ota_cfc's extracted layout: a fixture of kit devices
 stands in for ddsb_bias and trim_dac.
 
-- Bias fixture: ddsb_bias's on-state path, device for device, without its switches (none carries
-  current when on, but the vbp branch's foot switch MSP, kept): one 1 uA bench reference into the
-  diode MB0 (1/1) gives vbn; MB1 (2 x 1/1) mirrors 2 uA into the vbp diode MPD (six 0.84/2 lvt
-  fingers, the unit of the op-amp's sources) under its cascode MPDC (5/1 on vcp); MB2 (0.42/4)
+- Bias fixture: ddsb_bias's on-state path, device for device, as drawn, without its switches (none
+  carries current when on, but the vbp branch's foot switch MSP 1.5/0.15, kept): one 1 uA bench
+  reference into the diode MB0 (1/1) gives vbn; MB1 (three 1/1 fingers) mirrors 3 uA into the vbp
+  diode MPD (nine 0.84/2 lvt fingers, the unit of the op-amp's sources) under its cascode MPDC (5/1
+  on vcp), each finger its own instance, since ngspice bins a device with nf > 1 by its total width
+  and the drawn fingers extract one by one (until 2026-12-26 the fixture had two MB1 and six MPD
+  fingers as nf > 1 devices, from an earlier ddsb_bias: 74.5 dB at tt, 73.3 with the fixture as
+  drawn, signoff sim signoff/ota_cfc.toml ota_gain); MB2 (0.42/4)
   feeds the vcp diode (two 0.42/8 in series); MCM1/MCM2 copy that current into the vcn diode (two
   0.5/20 in series). So the rails follow ddsb_bias at every corner.
-- Trim DAC at code 32 (fixture): its feed MF (three 0.84/2 lvt fingers on vbp, W = 2.52 nf = 3, on
-  the op-amp's supply as in the gain bench) into the diode of 30 0.5/20 units (gates and drains on
+- Trim DAC at code 32 (fixture): its feed MF (three 0.84/2 lvt fingers on vbp, three instances, on
+  the op-amp's supply as in the gain bench) into the diode of 30 1.0/20 units (gates and drains on
   one node: trim_dac's held line at DC, its switches on); 32 units sink from fold_a (bit 5) and 31
   from fold_b (bits 4..0), as trim_dac's units at that code (about 1.17 uA / 30 = 39 nA each at tt).
   The units' series switches are left out.
@@ -294,6 +298,36 @@ On-resistance of the tgate switch at 0.5, 0.8 and 1.1 V.
 Cost: one operating point: the whole signoff sim at ss took 0.79 s wall, 1.5 s of CPU (signoff sim
 signoff/ullint.toml tgate_ron --corner ss --samples 0, schematic, run build/style-after-tgate_ron,
 2026-12-25).
+The same deck is tgate.toml's bench (row tgate_ron at every corner, the switch alone on its extracted
+layout) and ullint.toml's (the project's row at ss).
+
+## dac_levels (benches/dac_levels.sp, post script meas/dac_levels.py)
+
+The trim DAC alone (signoff/trim_dac.toml, row dac_dnl): fold_a and fold_b held by bench sources at
+the op-amp's folding-node level (vdd - 0.24 V, read from the gain bench's operating point at vout =
+0.8 V), vbp from a fixture of kit devices as ddsb_bias gives it while on (one instance a drawn
+finger), bn_en high and the trim bits from kit inverters as in the channel. It steps the code 0..63
+and prints each code's I(fold_a) - I(fold_b) (i_code_NN_na); meas/dac_levels.py reads the 64
+levels (a missing, repeated or garbled one stops it), refuses a current that falls with the code
+(crossed steering) and prints dnl_max_lsb (largest |DNL| over the 63 transitions, in LSB of the
+sample's own mean step), dnl_code, inl_max_lsb, step_na and fs_na; the reading and the linearity
+are meas/offset_dc.py's, shared. Tests: tests/test_dac_levels.py.
+
+Cost: about 7 s a run; trim_dac.toml's 60 runs 54 s on 8 cores in CI (2026-12-26).
+
+## trim_levels (command bench meas/trim_levels.py; benches/design.toml, design runs only)
+
+The trim DAC's level in a transfer against its DC level (RV-7): the offset_dc deck on the die, then a
+four-transfer run of the integrator (benches/integrator_fixture.spice with the trim bits of the
+code, driven by the timing table, gear and reltol 1e-4, as cal_model's transfer run) at codes 0,
+16, 32, 48 and 63. Prints each code's level_tr (d0(code) - d0(32)) / (Cs/Ci), level_dc (os(code) -
+os(32)), their difference in LSB of the DC mean step (level_err), the transfer run's reset level
+against the DC deck's at the same code (reset_gap: the same die), and level_err_max_lsb. Tests:
+tests/test_trim_levels.py (a transfer level twice the DC one reads -32 and +31 LSB at codes 0 and 63,
+the sign follows the transfer, the LSB is the sample's own step, a missing reference code and a DAC
+that does not move fail; the fixture sets each bit of the code and refuses another fixture's form).
+
+Cost: about 50 s of one core at tt (2026-12-26).
 
 ## cap_ratio (benches/cap_ratio.sp)
 
@@ -352,11 +386,17 @@ vin - vcm = 10 mV (during the search S1 is open, so vin does not reach Cs).
   after done, with zeros.
 - Solver: KLU, the same figures as the default sparse solver in about a tenth less time. The
   clock's breakpoints set most of the time points (docs/notes.md, DR-9): no step option helps.
+- The controller's cosim wrapper prints each change of the trim code and of done with its simulated
+  time into the run's log as the run goes (`make demo` prints them).
+- The bench may run 60 minutes (minutes = 20, times signoff's patience of 3): with every leaf
+  extracted a run takes 22-25 minutes of one core alone and passed 30 when eight runs shared eight
+  cores in CI.
 
 ### make demo (meas/demo.py)
 
 Runs the calibrate bench at tt through the sign-off command (`signoff sim signoff/ullint.toml
-calibrate --corner tt --samples 0 --out build/demo`), then plots the run's vout (the next stage's
+calibrate --corner tt --samples 0 --out build/demo`), printing the controller's progress lines from
+the run's log every 5 s (meas/demo.py's progress_lines, tested in tests/test_demo.py), then plots the run's vout (the next stage's
 samples) and trim code to build/demo/demo.png. Usage: python3 -m meas.demo. It reads
 calibrate_wave.txt: wrdata writes each vector beside its own time column; every time column must
 agree and every line must hold 16 numbers; a missing, empty or garbled file stops it. The file runs
@@ -522,6 +562,8 @@ CI. Supply and temperature crossings move a corner of signoff/ullint.toml with -
 crossings are corners of benches/design.toml. Each run's own table (signoff sim's spec/table.md) is
 gathered into build/crossings/table.md; the figures are read there and recorded in docs/notes.md. A
 failed run fails the target. Usage: benches/crossings.sh [JOBS] (default 4 runs at once); the
-benches run are CROSS_BENCHES (default gain loop settle droop comp_offset tgate_ron offset_dc).
+benches run are CROSS_BENCHES (default gain loop settle droop comp_offset tgate_ron offset_dc
+sa_offset dac_levels cap_ratio). The drawn leaves' benches (sa_offset, dac_levels, cap_ratio) run
+from benches/design.toml, which lists them, with their rows' mismatch samples (30, 20, none).
 
 Cost: about 20 minutes on 4 cores (README).
