@@ -10,11 +10,13 @@ a regular nfet_01v8 with 0.8 V of body bias barely conducts.
 One cell serves S1..S6 and the reset T-switch; en and en_b come from kit inverters.
 b is the low-leakage side: the nfet's shared middle drain sits on it. Put b on the
 held node (hold and sample caps, summing node).
-Schematic figures (tgate_ron bench): Ron at ss, 1.62 V, -40 C 2.1 / 16.2 / 6.8 kohm
-at 0.5 / 0.8 / 1.1 V (budget 20 kohm at 0.8 V); 1.5 / 2.3 / 5.4 kohm at tt.
-Open, at 105 C: 0.3 / 0.5 / 0.7 pA net out of b at ff / tt / ss, whatever the
-level on a (budget 1.5 pA on a hold cap): the nfet's n+ junction to substrate
-sinks, the pfet's p+ junction to its well sources; channel leakage is negligible.} -200 -380 0 0 0.3 0.3 {}
+Extracted figures (layout/tgate.tcl; tgate_ron bench, signoff run signoff/tgate.toml):
+Ron at ss, 1.62 V, -40 C 1.57 / 16.8 / 6.5 kohm at 0.5 / 0.8 / 1.1 V (budget 20 kohm
+at 0.8 V); 1.09 kohm at 0.8 V at tt, 1.81 at ff.
+Open, at ff, 105 C, 1.98 V: 1.43 pA into b from outside, whatever the level on a
+(budget 1.5 pA on a hold cap; the schematic reads 0.44, its nf = 2 device taking the
+model bin of one 1.2 um finger): the nfet's n+ junction to substrate sinks, the pfet's
+p+ junction to its well sources; channel leakage is negligible.} -200 -380 0 0 0.3 0.3 {}
 T {M1 nfet_01v8_lvt 1.2/0.15, nf=2 (0.6 um fingers):
 least length, least injected charge.
 At 0.8 V with 0.8 V of body bias it carries
