@@ -15,32 +15,8 @@ set IGAP 0.4    ;# default space between islands (cell boxes)
 set RM  0.40    ;# content to the ring's inner tap edge
 set TW  0.40    ;# default trunk width
 
-# ---- define the grid and box helpers -------------------------------------------------------------
-proc g {x} {return [expr {round($x * 200.0) / 200.0}]}
-proc um {x} {return [format %.3fum [g $x]]}
-proc iu {x} {return [expr {round($x * 200.0)}]}   ;# um -> internal units (0.005 um)
-proc boxum {x1 y1 x2 y2} {
-    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
-}
-proc rect {layer x1 y1 x2 y2} {
-    boxum $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc die {msg} {puts stderr "$::cell.tcl: $msg"; exit 1}
-
-# start from nothing: Magic would read an older ddsb_bias.mag and paint over it (this block's own
-# files only: ota_cfc's lie beside them)
-file mkdir $outdir
-foreach f [glob -nocomplain -directory $outdir $cell.mag ${cell}_*.mag $cell.gds] {file delete $f}
-cd $outdir
-drc off
-snap internal
-# measure Magic's internal unit
-box values 0 0 0 0
-box width 1um
-set ::ISC [expr {1.0 / [lindex [box values] 2]}]   ;# um per internal unit
-if {abs($::ISC - 0.005) > 1e-9} {die "internal unit is $::ISC um, not 0.005"}
-proc i2um {v} {return [expr {$v * $::ISC}]}
+# ---- the helpers, the output folder and the unit (layout/start.tcl) --------------------------------
+source [file join [file dirname [info script]] start.tcl]
 
 # index the device table by name
 foreach {n k w l nf dnf d gn s b} $devices {

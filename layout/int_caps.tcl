@@ -5,9 +5,8 @@
 # bottom plates' own layer). Kept from draw.tcl: its conventions (the block's tables first, then the
 # drawing; the kit's device procedure for every capacitor, one cell a size, placed by its origin; the
 # kit's p-tap guard ring; the output folder, the old files deleted first; LAYOUT_DRC=1 and
-# LAYOUT_DRCBOX=1 print Magic's full DRC; the size line that the Makefile reads) and the five small
-# procedures (g, iu, boxum, rect, die) copied below unchanged, since sourcing draw.tcl would draw a
-# block.
+# LAYOUT_DRCBOX=1 print Magic's full DRC; the size line that the Makefile reads) and its start-up
+# (layout/start.tcl: the small procedures, the output folder, the unit), which both source.
 #
 # Plan: 3 x 3 units, Cs in the middle, the four Ci on the diagonals, dummies on the rest and round the
 # edge; top plates on csr and sum:
@@ -66,29 +65,8 @@ set RING 3.0       ;# p-tap ring's centre line beyond the edge dummies' met3
 set FRAME 3.6      ;# met4 frame's outer edge beyond the edge dummies' met3
 set OUT 1.5        ;# port lines' ends beyond the frame
 
-# ---- small procedures (as in layout/draw.tcl) ----------------------------------------------------
-proc g {x} {return [expr {round($x * 200.0) / 200.0}]}
-proc iu {x} {return [expr {round($x * 200.0)}]}   ;# um -> internal units (0.005 um)
-proc boxum {x1 y1 x2 y2} {
-    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
-}
-proc rect {layer x1 y1 x2 y2} {
-    boxum $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc die {msg} {puts stderr "$::cell.tcl: $msg"; exit 1}
-
-# start from nothing: Magic would read an older int_caps.mag and paint over it (this block's own files)
-file mkdir $outdir
-foreach f [glob -nocomplain -directory $outdir $cell.mag ${cell}_*.mag $cell.gds] {file delete $f}
-cd $outdir
-drc off
-snap internal
-box values 0 0 0 0
-box width 1um
-set ::ISC [expr {1.0 / [lindex [box values] 2]}]
-if {abs($::ISC - 0.005) > 1e-9} {die "internal unit is $::ISC um, not 0.005"}
-proc i2um {v} {return [expr {$v * $::ISC}]}
+# ---- the helpers, the output folder and the unit (layout/start.tcl, as draw.tcl has them) --------
+source [file join [file dirname [info script]] start.tcl]
 
 # ---- draw each capacitor size once with the kit's procedure and measure it -----------------------
 # M(name) = {m3 box} {capm box} {mimcc box} relative to the cell's origin

@@ -12,7 +12,7 @@ b is the low-leakage side: the nfet's shared middle drain sits on it. Put b on t
 held node (hold and sample caps, summing node).
 Extracted figures (layout/tgate.tcl; tgate_ron bench, signoff run signoff/tgate.toml):
 Ron at ss, 1.62 V, -40 C 1.57 / 16.8 / 6.5 kohm at 0.5 / 0.8 / 1.1 V (budget 20 kohm
-at 0.8 V); 1.09 kohm at 0.8 V at tt, 1.81 at ff.
+at 0.8 V); 1.81 kohm at 0.8 V at tt, 1.09 at ff.
 Open, at ff, 105 C, 1.98 V: 1.43 pA into b from outside, whatever the level on a
 (budget 1.5 pA on a hold cap; the schematic reads 0.44, its nf = 2 device taking the
 model bin of one 1.2 um finger): the nfet's n+ junction to substrate sinks, the pfet's

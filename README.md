@@ -29,7 +29,7 @@ Integrator law (non-inverting): vout[n+1] = vout[n] + (Cs/Ci)(vin - vcm + Vos), 
 ## Results
 
 Figures from `make check` in a fresh clone by `.ci/run` with an empty HOME (2026-12-26, commit
-@COMMIT@, 8 cores: @WALL@ wall, @CPU@ minutes of CPU): `signoff run` on the seven configurations in
+0d688fc, 8 cores: 30 m 50 s wall, 214 minutes of CPU): `signoff run` on the seven configurations in
 signoff/, each drawn leaf alone (ota_cfc, ddsb_bias, tgate, int_caps, trim_dac, sa_comp) and then the
 whole channel (ullint). Verdicts: **SIGNOFF PASS** on all seven. Corners: tt 1.8 V 27 C; ss 1.62 V
 -40 C; ff 1.98 V 105 C. View: **extracted** means every leaf (op-amp, switched bias, switch, capacitor
@@ -42,40 +42,40 @@ datasheet (docs/datasheet.md) has the full table with each figure's bench.
 
 | row | limit | tt / ss / ff | view |
 |---|---|---|---|
-| power (average, logic included, bench reference excluded) | <= 22 uW (stretch 12) | @power@ uW at tt | extracted (the controller's kit cells unextracted) |
-| ota_gain (DC gain over vout 0.5..1.1 V) | >= 60 dB | @ota_gain@ dB | extracted |
-| phase_margin (transfer loop, 2 pF) | >= 60 deg | @phase_margin@ deg | extracted |
-| settling (0.2 V to 0.1 % from bias on) | <= 1000 ns | @settling@ ns | extracted |
-| droop (17.5 us off, 105 C) | <= 1 mV | @droop@ mV | extracted |
-| cal_cycles (2 seeds a corner) | <= 220 | @cal_cycles@ | extracted, RTL in d_cosim |
-| offset_cal (worst of 20 seeds) | <= 1.5 mV | @offset_cal@ mV | model |
-| offset_pretrim (reported, worst of 20 seeds) | <= 15.75 mV | @offset_pretrim@ mV | model |
-| comparator_offset (sigma, 30 seeds, decision path) | <= 2 mV | @comparator_offset@ mV | extracted |
-| function_tt, function (gain ratio) | 0.98..1.02 | @function@ | extracted, RTL in d_cosim |
-| model_match (10 mV, 64 cycles) | <= 2 % | @model_match@ % | model and extracted |
+| power (average, logic included, bench reference excluded) | <= 22 uW (stretch 12) | 7.51 uW at tt | extracted (the controller's kit cells unextracted) |
+| ota_gain (DC gain over vout 0.5..1.1 V) | >= 60 dB | 73.3 / 72.0 / 70.4 dB | extracted |
+| phase_margin (transfer loop, 2 pF) | >= 60 deg | 84.4 / 90.2 / 82.6 deg | extracted |
+| settling (0.2 V to 0.1 % from bias on) | <= 1000 ns | 798 / 832 / 716 ns | extracted |
+| droop (17.5 us off, 105 C) | <= 1 mV | 0.108 / 0.019 / 0.111 mV | extracted |
+| cal_cycles (2 seeds a corner) | <= 220 | 195.07 | extracted, RTL in d_cosim |
+| offset_cal (worst of 20 seeds) | <= 1.5 mV | 0.55 / 0.57 / 0.68 mV | model |
+| offset_pretrim (reported, worst of 20 seeds) | <= 15.75 mV | 3.13 / 3.00 / 3.34 mV | model |
+| comparator_offset (sigma, 30 seeds, decision path) | <= 2 mV | 0.93 / 0.96 / 1.00 mV | extracted |
+| function_tt, function (gain ratio) | 0.98..1.02 | 0.99966 / 0.99964 / 0.99961 | extracted, RTL in d_cosim |
+| model_match (10 mV, 64 cycles) | <= 2 % | 0.154 / 0.101 / 0.054 % | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (RTL in the model) |
-| flow_violations, flow_slack_slow, flow_slack_fast (5 % derate) | 0, >= 0 ns | 0, @flow_slack_slow@ ns, @flow_slack_fast@ ns | logic, routed with extracted parasitics |
-| noise (stretch, an estimate from .noise and kT/C) | <= 120 uV | @noise@ uV: missed | extracted |
+| flow_violations, flow_slack_slow, flow_slack_fast (5 % derate) | 0, >= 0 ns | 0, 0.262 ns, 0.104 ns | logic, routed with extracted parasitics |
+| noise (stretch, an estimate from .noise and kT/C) | <= 120 uV | 124.4 uV: missed | extracted |
 
 Each drawn leaf alone (its own configuration, one locked row on its extracted layout; DRC clean in the
 kit's KLayout deck and Magic's full rules, LVS matched):
 
 | leaf | row | limit | tt / ss / ff | area |
 |---|---|---|---|---|
-| ota_cfc | ota_gain | >= 60 dB | @L_ota_gain@ dB | 2351 um2 |
-| ddsb_bias | bias_restore | <= 1000 ns | @bias_restore@ ns | 2586 um2 |
-| tgate | tgate_ron | <= 20 kohm | @L_tgate_ron@ kohm | 65 um2 |
-| int_caps | cap_ratio | <= 0.5 % | @cap_ratio@ % | 9516 um2 |
-| trim_dac | dac_dnl (worst of 20 seeds) | <= 0.5 LSB | @dac_dnl@ LSB | @dac_area@ um2 |
-| sa_comp | sa_offset (sigma of 30 seeds) | <= 2 mV | @sa_offset@ mV | 3846 um2 |
+| ota_cfc | ota_gain | >= 60 dB | 73.4 / 72.1 / 70.4 dB | 2351 um2 |
+| ddsb_bias | bias_restore | <= 1000 ns | 235 / 222 / 268 ns | 2586 um2 |
+| tgate | tgate_ron | <= 20 kohm | 1.81 / 16.83 / 1.09 kohm | 65 um2 |
+| int_caps | cap_ratio | <= 0.5 % | 0.016 / 0.014 / 0.018 % | 9516 um2 |
+| trim_dac | dac_dnl (worst of 20 seeds) | <= 0.5 LSB | 0.37 / 0.42 / 0.33 LSB | 18626 um2 |
+| sa_comp | sa_offset (sigma of 30 seeds) | <= 2 mV | 0.80 / 0.78 / 0.83 mV | 3846 um2 |
 
 The project's own rows (signoff/ullint.toml), all met in that run: offset at the final code on
-transistors @cal_residual@ mV (cal_residual, worst of 2 seeds); the search over planted offsets of
--12..+12 mV on the model @offset_cal_span@ mV (offset_cal_span); the trim DAC's DNL in the channel
-@offset_dc_dnl@ LSB (20 seeds), @offset_dc_dnl_nominal@ LSB on nominal devices, its step
-@offset_dc_step@ mV at most, its reach @offset_dc_reach@ mV at least; droop at ff, 1.62 V
-@droop_ff_1v62@ mV; tgate Ron @tgate_ron@ kohm at ss; comparator decision @comparator_decision@ ns;
-the power run's sequence (p2 @power_sequence_p2@ us, bias @power_sequence_bias@ us). Planted faults,
+transistors 0.60 / 0.56 / 0.43 mV (cal_residual, worst of 2 seeds); the search over planted offsets of
+-12..+12 mV on the model 0.49 / 0.42 / 0.50 mV (offset_cal_span); the trim DAC's DNL in the channel
+0.41 / 0.48 / 0.36 LSB (20 seeds), 0.109 / 0.117 / 0.100 LSB on nominal devices, its step
+0.571 / 0.495 / 0.685 mV at most, its reach 13.8 / 11.2 / 17.3 mV at least; droop at ff, 1.62 V
+0.13 mV; tgate Ron 16.8 kohm at ss; comparator decision 3.6 / 5.2 / 2.8 ns;
+the power run's sequence (p2 1.50 us, bias 2.50 us). Planted faults,
 each caught: a trim DAC bit-4 wiring slip drawn alike in schematic and layout (offset_dc_dnl_nominal),
 the trim DAC's two top bits crossed (offset_cal_span, the model's search), a layout slip in ota_cfc
 (LVS), the search's comparator sense reversed (logic_bench).
@@ -113,8 +113,8 @@ Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenSTA and OpenROA
 `$PDK_ROOT` (default /opt/pdk). `bash .ci/run` installs the rest (Debian and Python packages) and
 then runs the tests; after that:
 
-    make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png (about 14 minutes)
-    make check    # the tests: build, pytest, signoff run on each configuration, then signoff/pending (about 45 minutes on 8 cores)
+    make demo     # the channel at typical: calibrates, integrates a DC input, prints, writes build/demo/demo.png (about 20 minutes)
+    make check    # the tests: build, pytest, signoff run on each configuration, then signoff/pending (about 31 minutes on 8 cores, 214 minutes of CPU)
 
 `make build` makes the netlists from the xschem leaves, the controller's d_cosim and kit-cell builds,
 the layouts of the six leaves (Magic scripts in layout/) and the benches' control sources

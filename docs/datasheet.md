@@ -14,7 +14,7 @@ offset Vos with a 6-bit current DAC on the op-amp's folding nodes, judged by a S
 
 ## Features
 
-Figures from the results table below (CI run of @COMMIT@, every leaf extracted).
+Figures from the results table below (CI run of 0d688fc, every leaf extracted).
 
 
 - 50 kS/s (2 MHz clock, 40 ticks a sample), one supply of 1.62 to 1.98 V, -40 to 105 C
@@ -23,7 +23,7 @@ Figures from the results table below (CI run of @COMMIT@, every leaf extracted).
   switches, a reset T-switch
 - complementary folded-cascode op-amp, DC gain above 70 dB over a 0.5 to 1.1 V output, 2 pF load
 - offset calibration at power-up in 195 cycles (3.9 ms): input-referred offset after trim at most
-  @offset_cal_max@ mV over 20 mismatch seeds at each corner (the model; limit 1.5 mV); 0.5 mV trim steps,
+  0.68 mV over 20 mismatch seeds at each corner (the model; limit 1.5 mV); 0.5 mV trim steps,
   +-15.75 mV range at 27 C
 - a valid flag for the next stage's sampling, a synchronous restart (`clr`) that keeps the trim
 
@@ -102,7 +102,7 @@ at the end of cycle 1 and must be held until done.
 
 ## Results
 
-All figures from one run: `bash .ci/run` (`make check`) in a fresh clone of commit @COMMIT@ with an
+All figures from one run: `bash .ci/run` (`make check`) in a fresh clone of commit 0d688fc with an
 empty HOME, 2026-12-26, on 8 cores: `signoff run` on the seven configurations in signoff/ (each drawn
 leaf alone, then the whole channel), each **SIGNOFF PASS**. Corners: tt 1.8 V, 27 C; ss 1.62 V, -40 C,
 resistors and capacitors high; ff 1.98 V, 105 C, low. View: **extracted** means every leaf of the
@@ -114,38 +114,38 @@ controller's RTL or routed netlist. Mismatch: fixed seeds 1..N, the same seeds i
 
 | figure | condition | limit | tt | ss | ff | view, bench |
 |---|---|---|---|---|---|---|
-| average power, logic included, bench reference excluded | 50 kS/s, normal mode | <= 22 uW (stretch 12) | @power@ uW | | | extracted (the controller's kit cells not extracted), `power` (analog level with the controller in d_cosim; the controller's kit cells alone, sequence checked) |
-| op-amp DC gain, least over vout 0.5 to 1.1 V | 2 pF | >= 60 dB | @ota_gain_tt@ | @ota_gain_ss@ | @ota_gain_ff@ | extracted, `gain` |
-| phase margin of the transfer loop | 2 pF | >= 60 deg | @phase_margin_tt@ | @phase_margin_ss@ | @phase_margin_ff@ | extracted, `loop` |
-| settling of a 0.2 V step to 0.1 %, from bias on | | <= 1000 ns | @settling_tt@ | @settling_ss@ | @settling_ff@ | extracted, `settle` |
-| output droop after 17.5 us with the bias off | 105 C | <= 1 mV | @droop_tt@ | @droop_ss@ | @droop_ff@ | extracted, `droop` (@droop_ff_1v62@ mV at ff, 1.62 V) |
-| gain ratio (step over (Cs/Ci)(vin - vcm)) | +-50 mV DC, whole channel | 0.98 to 1.02 | @function_tt@ | @function_ss@ | @function_ff@ | extracted, `function` (RTL in d_cosim) |
-| calibration time from reset release | 2 seeds a corner | <= 220 cycles | @cal_cycles_tt@ | @cal_cycles_ss@ | @cal_cycles_ff@ | extracted, `calibrate` (RTL in d_cosim) |
-| offset after calibration, worst of 20 seeds | input-referred, absolute | <= 1.5 mV | @offset_cal_tt@ | @offset_cal_ss@ | @offset_cal_ff@ | model, `cal_model` |
-| offset before trim, worst of 20 seeds | input-referred, absolute | reported (<= 15.75 mV) | @offset_pretrim_tt@ | @offset_pretrim_ss@ | @offset_pretrim_ff@ | model, `cal_model` |
-| offset after calibration, planted offsets -12..+12 mV | nominal devices | <= 1.5 mV | @offset_cal_span_tt@ | @offset_cal_span_ss@ | @offset_cal_span_ff@ | model, `cal_model` |
-| offset at the final code on transistors, worst of 2 seeds | ten normal cycles after done | <= 1.5 mV | @cal_residual_tt@ | @cal_residual_ss@ | @cal_residual_ff@ | extracted, `calibrate` |
-| trim DAC mean step, worst of 20 seeds | input-referred | <= 0.7 mV | @offset_dc_step_tt@ | @offset_dc_step_ss@ | @offset_dc_step_ff@ | extracted, the offset_dc deck in `cal_model` |
-| trim DAC DNL, worst of 20 seeds (nominal) | in the channel | <= 0.5 LSB (0.2) | @offset_dc_dnl_tt@ (@offset_dc_dnl_nominal_tt@) | @offset_dc_dnl_ss@ (@offset_dc_dnl_nominal_ss@) | @offset_dc_dnl_ff@ (@offset_dc_dnl_nominal_ff@) | extracted, offset_dc deck |
-| trim reach, least of 20 seeds | distance from zero offset to the range's nearer end | >= 0 mV | @offset_dc_reach_tt@ | @offset_dc_reach_ss@ | @offset_dc_reach_ff@ | extracted, offset_dc deck in `cal_model` |
-| comparator offset, sigma of 30 seeds | decision path | <= 2 mV | @comparator_offset_tt@ | @comparator_offset_ss@ | @comparator_offset_ff@ | extracted, `comp_offset` |
-| comparator decision time | 1 mV, at vcm | <= 100 ns | @comparator_decision_tt@ | @comparator_decision_ss@ | @comparator_decision_ff@ | extracted, `comp_offset` |
-| switch on-resistance at 0.8 V | | <= 20 kohm | @L_tgate_ron_tt@ | @L_tgate_ron_ss@ | @L_tgate_ron_ff@ | extracted, `tgate_ron` |
-| model against transistors, 10 mV over 64 cycles | ramp error | <= 2 % | @model_match_tt@ | @model_match_ss@ | @model_match_ff@ | model and extracted, `model_match` |
-| input-referred noise (estimate from .noise and kT/C) | | stretch 120 uV | @noise@ (missed) | | | extracted, `noise` |
+| average power, logic included, bench reference excluded | 50 kS/s, normal mode | <= 22 uW (stretch 12) | 7.51 uW | | | extracted (the controller's kit cells not extracted), `power` (analog level with the controller in d_cosim; the controller's kit cells alone, sequence checked) |
+| op-amp DC gain, least over vout 0.5 to 1.1 V | 2 pF | >= 60 dB | 73.3 | 72.0 | 70.4 | extracted, `gain` |
+| phase margin of the transfer loop | 2 pF | >= 60 deg | 84.4 | 90.2 | 82.6 | extracted, `loop` |
+| settling of a 0.2 V step to 0.1 %, from bias on | | <= 1000 ns | 798 | 832 | 716 | extracted, `settle` |
+| output droop after 17.5 us with the bias off | 105 C | <= 1 mV | 0.108 | 0.019 | 0.111 | extracted, `droop` (0.13 mV at ff, 1.62 V) |
+| gain ratio (step over (Cs/Ci)(vin - vcm)) | +-50 mV DC, whole channel | 0.98 to 1.02 | 0.99966 | 0.99964 | 0.99961 | extracted, `function` (RTL in d_cosim) |
+| calibration time from reset release | 2 seeds a corner | <= 220 cycles | 195.07 | 195.07 | 195.07 | extracted, `calibrate` (RTL in d_cosim) |
+| offset after calibration, worst of 20 seeds | input-referred, absolute | <= 1.5 mV | 0.55 | 0.57 | 0.68 | model, `cal_model` |
+| offset before trim, worst of 20 seeds | input-referred, absolute | reported (<= 15.75 mV) | 3.13 | 3.00 | 3.34 | model, `cal_model` |
+| offset after calibration, planted offsets -12..+12 mV | nominal devices | <= 1.5 mV | 0.49 | 0.42 | 0.50 | model, `cal_model` |
+| offset at the final code on transistors, worst of 2 seeds | ten normal cycles after done | <= 1.5 mV | 0.60 | 0.56 | 0.43 | extracted, `calibrate` |
+| trim DAC mean step, worst of 20 seeds | input-referred | <= 0.7 mV | 0.571 | 0.495 | 0.685 | extracted, the offset_dc deck in `cal_model` |
+| trim DAC DNL, worst of 20 seeds (nominal) | in the channel | <= 0.5 LSB (0.2) | 0.41 (0.109) | 0.48 (0.117) | 0.36 (0.100) | extracted, offset_dc deck |
+| trim reach, least of 20 seeds | distance from zero offset to the range's nearer end | >= 0 mV | 13.81 | 11.21 | 17.33 | extracted, offset_dc deck in `cal_model` |
+| comparator offset, sigma of 30 seeds | decision path | <= 2 mV | 0.93 | 0.96 | 1.00 | extracted, `comp_offset` |
+| comparator decision time | 1 mV, at vcm | <= 100 ns | 3.6 | 5.2 | 2.8 | extracted, `comp_offset` |
+| switch on-resistance at 0.8 V | | <= 20 kohm | 1.81 | 16.83 | 1.09 | extracted, `tgate_ron` |
+| model against transistors, 10 mV over 64 cycles | ramp error | <= 2 % | 0.154 | 0.101 | 0.054 | model and extracted, `model_match` |
+| input-referred noise (estimate from .noise and kT/C) | | stretch 120 uV | 124.4 (missed) | | | extracted, `noise` |
 | self-checking logic bench: failures | 30 cases | 0 | 0 | | | logic (RTL in the model), `logic` |
 | unknown outputs after reset | Icarus | 0 | 0 | | | logic, `logic` |
-| controller routed: violations; worst slack, 5 % derate | ss_n40C_1v60, ff_n40C_1v95 Liberty | 0; >= 0 ns | 0; @flow_slack_slow@ ns slow, @flow_slack_fast@ ns fast | | | routed layout with extracted parasitics, `flow` (stock OpenROAD flow, sky130hd) |
-| op-amp alone: DC gain | ota_cfc.toml | >= 60 dB | @L_ota_gain_tt@ | @L_ota_gain_ss@ | @L_ota_gain_ff@ | extracted, `ota_gain` |
-| switched bias alone: restore | ddsb_bias.toml | <= 1000 ns | @L_bias_restore_tt@ | @L_bias_restore_ss@ | @L_bias_restore_ff@ | extracted, `bias_restore` |
-| capacitor array alone: charge gain error | int_caps.toml | <= 0.5 % | @L_cap_ratio_tt@ | @L_cap_ratio_ss@ | @L_cap_ratio_ff@ | extracted, `cap_ratio` |
-| trim DAC alone: DNL, worst of 20 seeds | trim_dac.toml | <= 0.5 LSB | @L_dac_dnl_tt@ | @L_dac_dnl_ss@ | @L_dac_dnl_ff@ | extracted, `dac_levels` |
-| comparator with its hold capacitors alone: offset sigma, 30 seeds | sa_comp.toml | <= 2 mV | @L_sa_offset_tt@ | @L_sa_offset_ss@ | @L_sa_offset_ff@ | extracted, `sa_offset` |
+| controller routed: violations; worst slack, 5 % derate | ss_n40C_1v60, ff_n40C_1v95 Liberty | 0; >= 0 ns | 0; 0.262 ns slow, 0.104 ns fast | | | routed layout with extracted parasitics, `flow` (stock OpenROAD flow, sky130hd) |
+| op-amp alone: DC gain | ota_cfc.toml | >= 60 dB | 73.4 | 72.1 | 70.4 | extracted, `ota_gain` |
+| switched bias alone: restore | ddsb_bias.toml | <= 1000 ns | 235 | 222 | 268 | extracted, `bias_restore` |
+| capacitor array alone: charge gain error | int_caps.toml | <= 0.5 % | 0.016 | 0.014 | 0.018 | extracted, `cap_ratio` |
+| trim DAC alone: DNL, worst of 20 seeds | trim_dac.toml | <= 0.5 LSB | 0.37 | 0.42 | 0.33 | extracted, `dac_levels` |
+| comparator with its hold capacitors alone: offset sigma, 30 seeds | sa_comp.toml | <= 2 mV | 0.80 | 0.78 | 0.83 | extracted, `sa_offset` |
 
-The model's parameters from its block runs (model_match, nominal devices): g = @g@, d0 = @d0@ uV a
-transfer, d1 = @d1@ at tt / ss / ff.
+The model's parameters from its block runs (model_match, nominal devices): g = 0.24993 / 0.24991 / 0.24990, d0 = -164 / -106 / -187 uV a
+transfer, d1 = -4.4e-05 / -4.4e-05 / -5.8e-05 at tt / ss / ff.
 
-Not met: the noise stretch row (@noise@ uV against 120); aims and budgets of the design plan that
+Not met: the noise stretch row (124.4 uV against 120); aims and budgets of the design plan that
 are not rows (settling within 800 ns at ss; the trim DAC's held gate line; the DAC's DNL at 3 sigma;
 the comparator's decision at a 0.5 V common mode at ss, 125 ns); the trim level in a transfer against
 the DC level that the model takes (RV-7, 0.5-0.6 LSB at the range's ends); signoff/pending lists

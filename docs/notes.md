@@ -20,7 +20,7 @@ leaf is drawn and the channel's rows run on the extracted leaves (section "The w
   finger, while the layout extracts two 0.5 um fingers (bin 0.42..0.55 um), weaker at 0.8 V with body
   bias (a flat deck of the kit's devices gave 19.8 kohm for two 0.5 um fingers, 16.1 for W = 1.0,
   nf = 2). Fix: M1 1.2/0.15, nf = 2 (0.6 um fingers, bin 0.55..0.64 um): 16.8 kohm extracted at ss
-  (1.09 at tt, 1.81 at ff). Its cost: the held side's net leakage at ff, 105 C, 1.98 V, read from the
+  (1.81 at tt, 1.09 at ff). Its cost: the held side's net leakage at ff, 105 C, 1.98 V, read from the
   extracted netlist with b held at 0.8 V and a at 0.5 or 1.1 V (an ngspice deck by hand): 1.43 pA into
   b, against 0.44 pA that the W = 1.2 schematic gives (bins again); inside the 1.5 pA budget (DR-8),
   with 5 % to spare.
@@ -788,13 +788,14 @@ locked row holds that leaf alone; ullint.toml gives every leaf its layout key, a
 ullint.toml simulates extracted netlists; only the wiring between leaves (estimates in spice/) and the
 controller (RTL through d_cosim; the kit-cell netlist, unextracted, in the power bench's logic run)
 are not drawn. The layout sections above give each leaf's failures; the runs of each leaf's own
-configuration (`signoff run signoff/LEAF.toml`, 2026-12-26, extracted):
+configuration (`signoff run signoff/LEAF.toml` in the CI run of commit 0d688fc, 2026-12-26,
+extracted):
 
 | leaf | row (locked) | tt | ss | ff | area um2 |
 |---|---|---|---|---|---|
-| tgate | tgate_ron <= 20 kohm | 1.09 | 16.83 | 1.81 | 65 |
+| tgate | tgate_ron <= 20 kohm | 1.81 | 16.83 | 1.09 | 65 |
 | int_caps | cap_ratio <= 0.5 % | 0.016 | 0.014 | 0.018 | 9516 |
-| trim_dac | dac_dnl <= 0.5 LSB, worst of 20 | 0.430 | 0.469 | 0.390 | 16146 |
+| trim_dac | dac_dnl <= 0.5 LSB, worst of 20 (1.0/20 units; 0.430, 0.469, 0.390 and 16146 um2 with the first 0.5/20) | 0.372 | 0.424 | 0.326 | 18626 |
 | sa_comp | sa_offset sigma <= 2 mV, 30 samples | 0.80 | 0.78 | 0.83 | 3846 |
 
 What the drawing taught, beyond each block:
@@ -866,6 +867,15 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   19 m 50 s wall, 8254 s user + 119 s system = 140 minutes of CPU, green, every value in
   spec/values.csv the same as at ec6cb06. On a 2-core machine about 70 minutes are to be expected
   (CPU time over 2), past the 30-minute aim.
+- Every leaf drawn and extracted (commit 0d688fc, `bash .ci/run` in a fresh clone with an empty
+  HOME, /usr/bin/time -v): 30 m 50 s wall, 12637 s user + 178 s system = 214 minutes of CPU, green
+  (SIGNOFF PASS on all seven configurations); the six leaf configurations take about 3 minutes
+  together, ullint's spec check the rest. The calibrate bench is the largest part: 17.2 minutes of
+  one core alone at tt (signoff sim, nominal devices, 2026-12-26) against 12.1 with only the core
+  drawn; eight runs at once on eight cores stretched each past the 30 minutes that signoff allows a
+  run by default, so the bench may take 60 (minutes = 20). A run before that (commit 44529bd) lost all
+  six calibrate runs to the time-out at about 3240 us of their 4100, 45 m 16 s wall. On a 2-core
+  machine about 110 minutes are to be expected (CPU time over 2), past the 30-minute aim.
 - offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
   Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
   a dc sweep of one source standing for the code (bits from behavioural sources) gave the same

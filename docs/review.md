@@ -8,14 +8,14 @@ in docs/notes.md or in the CI run that README's results table names; "open" says
 
 | item | finding, in short | answered by | state |
 |---|---|---|---|
-| DR-1 | the PMOS pair and mid-rail switches do not conduct at vcm 0.8 V at ss, 1.62 V, -40 C | ota_cfc: P pair and tail pfet_01v8_lvt, well on the common source; tgate: lvt halves. Bench `gain` prints i_pair_n_ua and i_pair_p_ua at every corner; bench `tgate_ron` prints the switch's Ron at 0.5, 0.8 and 1.1 V (the project's row tgate_ron, at most 20 kohm at ss) | answered on the schematic: P pair 1.81-1.92 uA and N pair 9.7-10.4 uA at tt, ss, ff; Ron 16.2 kohm at 0.8 V at ss |
-| DR-2 | the comparator compared a driven node with a floating capacitor | S5/vhold and S6/vsamp identical (spice/ullint_analog.spice); bench `comp_offset` measures the whole decision path (S5, S6, both capacitors, sa_comp) | answered on the schematic: sigma 0.81 / 0.79 / 0.89 mV at tt / ss / ff (30 samples each) |
-| DR-3 | the power row did not count the logic | bench `power` (meas/power.py): the analog level with the controller in d_cosim, and the controller's synthesised netlist as the kit's cells alone on its own supply, driving the loads it drives in the channel; prints power_uw, power_analog_uw, power_logic_uw | answered: 7.48 uW at tt, of which the logic 1.08 uW, from a run that keeps the timing table (RV-1 below; CI run of ec6cb06, core extracted) |
-| DR-4 | the offset budget left out the DAC's DNL; the trim range shrinks when cold | cal_model (meas/cal_model.py): for each seed and corner the offset_dc deck (DNL, step, reach per seed), a four-transfer run (the transfer's offset), the comp_offset deck, then the controller's search on the model; rows offset_cal, offset_pretrim (stretch), offset_dc_dnl/reach/step and offset_cal_span (planted offsets over the cold trim range) | answered (CI run of ec6cb06, the model with parameters from extracted-core runs of each seed): offset after calibration at most 0.53 / 0.61 / 0.61 mV over 20 seeds at tt / ss / ff (limit 1.5); before trim at most 2.9 mV; DNL at most 0.35 LSB, reach at least 11.8 mV (the cold range holds the pre-trim offsets with 8.9 mV to spare) |
-| DR-5 | the DAC's matching area on a switched rail breaks the bias restore | trim_dac takes its gate bias from a diode of its own, samples and holds it, with series switches on bn_en; bench `settle` prints restore_ns (vbn, vbp), dac_line_ns and settle_ns at every corner | answered on the extracted core: restore about 300 ns (settle) and 222-268 ns (bias_restore, ddsb_bias alone); settle 743 / 840 / 745 ns at tt / ss / ff. The held line: RV-3 below |
+| DR-1 | the PMOS pair and mid-rail switches do not conduct at vcm 0.8 V at ss, 1.62 V, -40 C | ota_cfc: P pair and tail pfet_01v8_lvt, well on the common source; tgate: lvt halves. Bench `gain` prints i_pair_n_ua and i_pair_p_ua at every corner; bench `tgate_ron` prints the switch's Ron at 0.5, 0.8 and 1.1 V (the project's row tgate_ron, at most 20 kohm at ss) | answered on the schematic: P pair 1.81-1.92 uA and N pair 9.7-10.4 uA at tt, ss, ff; Ron 16.2 kohm at 0.8 V at ss. Every leaf drawn (CI run of 0d688fc, 2026-12-26): the tgate extracted 16.8 kohm at ss (tgate.toml and ullint.toml), its nfet fingers widened to 0.6 um after the extracted 0.5 um fingers read 19.8 kohm (docs/notes.md, tgate) |
+| DR-2 | the comparator compared a driven node with a floating capacitor | S5/vhold and S6/vsamp identical (spice/ullint_analog.spice); bench `comp_offset` measures the whole decision path (S5, S6, both capacitors, sa_comp) | answered on the schematic: sigma 0.81 / 0.79 / 0.89 mV at tt / ss / ff (30 samples each). Extracted (CI run of 0d688fc): the decision path 0.93 / 0.96 / 1.00 mV, sa_comp with its hold capacitors alone (sa_comp.toml) 0.80 / 0.78 / 0.83 mV |
+| DR-3 | the power row did not count the logic | bench `power` (meas/power.py): the analog level with the controller in d_cosim, and the controller's synthesised netlist as the kit's cells alone on its own supply, driving the loads it drives in the channel; prints power_uw, power_analog_uw, power_logic_uw | answered: 7.48 uW at tt, of which the logic 1.08 uW, from a run that keeps the timing table (RV-1 below; CI run of ec6cb06, core extracted). Extracted leaves (CI run of 0d688fc): 7.51 uW (analog 6.43, logic 1.08) |
+| DR-4 | the offset budget left out the DAC's DNL; the trim range shrinks when cold | cal_model (meas/cal_model.py): for each seed and corner the offset_dc deck (DNL, step, reach per seed), a four-transfer run (the transfer's offset), the comp_offset deck, then the controller's search on the model; rows offset_cal, offset_pretrim (stretch), offset_dc_dnl/reach/step and offset_cal_span (planted offsets over the cold trim range) | answered (CI run of ec6cb06, the model with parameters from extracted-core runs of each seed): offset after calibration at most 0.53 / 0.61 / 0.61 mV over 20 seeds at tt / ss / ff (limit 1.5); before trim at most 2.9 mV; DNL at most 0.35 LSB, reach at least 11.8 mV (the cold range holds the pre-trim offsets with 8.9 mV to spare). Every leaf extracted (CI run of 0d688fc): offset after calibration at most 0.55 / 0.57 / 0.68 mV, before trim at most 3.13 / 3.00 / 3.34 mV, DNL at most 0.41 / 0.48 / 0.36 LSB (the DAC's units enlarged to 1.0/20 after one die read 0.529), reach at least 13.8 / 11.2 / 17.3 mV. The budget DNL 0.5 LSB at 3 sigma stays missed (signoff/pending: budget_dac_dnl) |
+| DR-5 | the DAC's matching area on a switched rail breaks the bias restore | trim_dac takes its gate bias from a diode of its own, samples and holds it, with series switches on bn_en; bench `settle` prints restore_ns (vbn, vbp), dac_line_ns and settle_ns at every corner | answered on the extracted core: restore about 300 ns (settle) and 222-268 ns (bias_restore, ddsb_bias alone); settle 743 / 840 / 745 ns at tt / ss / ff. The held line: RV-3 below. Every leaf extracted (CI run of 0d688fc): settle 798 / 832 / 716 ns |
 | DR-6 | reset left the integrator undefined | ullint_ctrl: while rst_n is low, rst_int, p2_cm and p1 closed and the bias off; one biased reset cycle after release. The logic bench (model/logic_tb.sv, bench `logic`): the reset test counts unknown outputs from the first instant; `function` and `calibrate` start from a supply ramp | answered: logic_reset met (0 unknown outputs) and logic_bench met (0 failures in 231139 checks, rst_n low in mid-calibration among its cases), CI run of ec6cb06; function and calibrate met at tt, ss, ff |
-| DR-7 | the model missed per-cycle injection, leakage and the code's half LSB | model/ullint_model.sv with d0(code) = d0 + g (lev[code] - lev[32]); bench `model_match` (block run of the integrator at code 32: three output levels and two input levels, fitted; the analog level's 64-transfer ramp at 10 mV) printing ramp_error_pct, g, d0, d1 | answered (CI run of ec6cb06): ramp_error_pct 0.081 / 0.057 / 0.042 % at tt / ss / ff (limit 2); g 0.24997 / 0.24995 / 0.24995, d0 -54 / -31 / -60 uV a transfer, d1 -4.2e-5 / -4.2e-5 / -5.7e-5. The runs resolve a transfer with gear at reltol 1e-4: at the default control d0 came out up to 77 uV off (docs/notes.md) |
-| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered with the core extracted: droop 0.079 / 0.050 / 0.127 mV at tt / ss / ff, all at 105 C; 0.32 mV at ff, 1.62 V (row droop_ff_1v62); calibrate residual at ff 0.34-0.47 mV (two samples; CI run of ec6cb06) |
+| DR-7 | the model missed per-cycle injection, leakage and the code's half LSB | model/ullint_model.sv with d0(code) = d0 + g (lev[code] - lev[32]); bench `model_match` (block run of the integrator at code 32: three output levels and two input levels, fitted; the analog level's 64-transfer ramp at 10 mV) printing ramp_error_pct, g, d0, d1 | answered (CI run of ec6cb06): ramp_error_pct 0.081 / 0.057 / 0.042 % at tt / ss / ff (limit 2); g 0.24997 / 0.24995 / 0.24995, d0 -54 / -31 / -60 uV a transfer, d1 -4.2e-5 / -4.2e-5 / -5.7e-5. The runs resolve a transfer with gear at reltol 1e-4: at the default control d0 came out up to 77 uV off (docs/notes.md). Every leaf extracted (CI run of 0d688fc): ramp_error_pct 0.154 / 0.101 / 0.054 %, g 0.24993 / 0.24991 / 0.24990, d0 -164 / -106 / -187 uV, d1 -4.4e-5 / -4.4e-5 / -5.8e-5. RV-7 below: each code's level in a transfer is 1.7-1.9 % above the DC level that the model takes |
+| DR-8 | a unit slip in the leakage budgets | bench `droop` at 105 C at every corner; `calibrate` residual at ff | answered with the core extracted: droop 0.079 / 0.050 / 0.127 mV at tt / ss / ff, all at 105 C; 0.32 mV at ff, 1.62 V (row droop_ff_1v62); calibrate residual at ff 0.34-0.47 mV (two samples; CI run of ec6cb06). Every leaf extracted (CI run of 0d688fc): droop 0.108 / 0.019 / 0.111 mV, 0.13 mV at ff, 1.62 V; calibrate residual at ff at most 0.43 mV |
 | DR-9 | CI time had no budget | cost of one whole-channel period and the CI run's time, recorded in docs/notes.md | answered: docs/notes.md, 'Simulation cost': CI 19 m 50 s wall and 140 minutes of CPU on 8 cores (commit 8bc9a35) |
 
 ## Second review (SR-1..SR-3)
