@@ -75,15 +75,16 @@ power-ff: build
 flow:
 	python3 -m meas.flow build/flow
 
-# draw the layouts of the drawn blocks (layout/ota_cfc.tcl, layout/ddsb_bias.tcl, each drawn by the
-# shared layout/draw.tcl with Magic and the kit's device procedures) and their plots. Each block deletes
-# only its own .mag and .gds first. Magic exits 0 after a Tcl error, so its log is read too.
+# draw the layouts of the drawn leaves (layout/LEAF.tcl, with Magic and the kit's device procedures;
+# all but int_caps through the shared layout/draw.tcl, all on layout/start.tcl) and their plots. Each
+# block deletes only its own .mag and .gds first. Magic exits 0 after a Tcl error, so its log is read
+# too.
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout layout-png
 layout: $(DRAWN:%=build/layout/%.gds)
 .PRECIOUS: build/layout/%.gds
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/start.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 || { cat build/layout_$*.log; exit 1; }
