@@ -35,7 +35,7 @@ run_one() {
   extra=$(leaf_samples "$b")
   [ -n "$extra" ] && cfg=benches/design.toml
   # shellcheck disable=SC2086
-  if signoff sim "$cfg" "$b" --corner "$corner" $at $extra --out "$d" > "$d.log" 2>&1; then
+  if signoff sim "$cfg" "$b" --corner "$corner" $at $extra -j 1 --out "$d" > "$d.log" 2>&1; then
     echo "ran $name $b"
   else
     echo "FAILED $name $b (see $d.log)"; return 1

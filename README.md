@@ -82,7 +82,8 @@ the trim DAC's two top bits crossed (offset_cal_span, the model's search), a lay
 
 The crossings (ss at 1.98 V; ff at 1.62 V; ss at 105 C; ff at 1.62 V and -40 C; ss with low and ff
 with high resistance and capacitance) are run outside CI by `make crossings`, each block's shortest
-bench and each drawn leaf's bench on the same extracted netlists: @CROSSINGS@ The table is in
+bench and each drawn leaf's bench on the same extracted netlists: every row met at every crossing (the settling aim of 800 ns, not a row, missed at ff with high
+resistance and capacitance, 819 ns, as at ss). The table is in
 docs/notes.md. What is not met is listed in signoff/pending, which CI prints: the noise stretch row;
 aims and budgets of the architecture (settling within 800 ns at ss; the trim DAC's held line; the
 DAC's DNL budget at 3 sigma; the comparator's decision at a 0.5 V common mode); two review findings
@@ -120,7 +121,7 @@ then runs the tests; after that:
 the layouts of the six leaves (Magic scripts in layout/) and the benches' control sources
 (build/benches/, from the timing table rtl/ctrl_timing.py); nothing generated is committed
 but the plots, each of which names its generator. Longer runs outside CI: `make crossings` (each
-block's shortest bench and each leaf's bench at the crossings, about @CROSSTIME@) and `make power-ff` (the power
+block's shortest bench and each leaf's bench at the crossings, about 15 minutes on 6 cores) and `make power-ff` (the power
 bench at the fast corner, about 9 minutes); `make plots` (the settle and gain benches at tt, ss and ff,
 three at once, and the datasheet's curves drawn into docs/, about 2 minutes).
 

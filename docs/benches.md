@@ -388,9 +388,9 @@ vin - vcm = 10 mV (during the search S1 is open, so vin does not reach Cs).
   clock's breakpoints set most of the time points (docs/notes.md, DR-9): no step option helps.
 - The controller's cosim wrapper prints each change of the trim code and of done with its simulated
   time into the run's log as the run goes (`make demo` prints them).
-- The bench may run 60 minutes (minutes = 20, times signoff's patience of 3): with every leaf
-  extracted a run takes 22-25 minutes of one core alone and passed 30 when eight runs shared eight
-  cores in CI.
+- The bench may run 40 minutes in signoff sim and 120 in signoff run (minutes = 40, times signoff
+  run's patience of 3): with every leaf extracted a run takes 17-19 minutes of one core alone and
+  passed 30 when eight runs shared eight cores in CI.
 
 ### make demo (meas/demo.py)
 

@@ -732,6 +732,26 @@ Limits: ota_gain >= 60 dB, phase_margin >= 60 deg, settling <= 1000 ns, droop <=
 sigma <= 2 mV, decision <= 100 ns, and the project's rows tgate_ron <= 20 kohm, offset_dc_dnl <= 0.5
 LSB, offset_dc_reach >= 0, offset_dc_step <= 0.7 mV. The settling aim of 800 ns is missed at ss,
 105 C (847 ns) and at ff_rchi (833 ns), as at the ss corner itself (840 ns).
+Again with every leaf drawn (`make crossings` at commit 0d688fc, 2026-12-26, 14 m 19 s wall, 97
+minutes of CPU, 6 runs at once, but each leaf bench's samples then ran side by side as well, more
+runs than cores; benches/crossings.sh now gives every signoff sim -j 1; every leaf and the kit's
+inverters extracted): the same benches, and each drawn
+leaf's own bench from benches/design.toml with its row's samples (sa_offset sigma of 30, dac_levels
+worst DNL of 20, cap_ratio). offset_dc gives the nominal DNL here (its 20-sample rows are
+cal_model's, which the crossings do not run). Every row met at every crossing; the settling aim of
+800 ns is missed at ff_rchi (818.7 ns) as at ss.
+
+| crossing | ota_gain dB | phase_margin deg | settling ns | droop mV | droop_ff_1v62 mV | comparator sigma mV | decision ns | tgate Ron kohm | DAC DNL nominal LSB | sa_offset sigma mV | dac_dnl LSB | cap_ratio % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 76.1 | 85.5 | 799.7 | 0.268 | 0.268 | 0.94 | 3.6 | 1.40 | 0.116 | 0.78 | 0.41 | 0.014 |
+| ff, 1.62 V, 105 C | 64.4 | 83.8 | 760.3 | 0.125 | 0.125 | 1.02 | 4.2 | 2.40 | 0.101 | 0.94 | 0.33 | 0.018 |
+| ss, 1.62 V, 105 C | 66.7 | 89.9 | 791.3 | 0.019 | 0.019 | 0.99 | 4.8 | 6.59 | 0.107 | 0.85 | 0.33 | 0.014 |
+| ff, 1.62 V, -40 C | 71.4 | 84.8 | 774.6 | 0.074 | 0.074 | 0.92 | 3.8 | 2.42 | 0.116 | 0.82 | 0.43 | 0.018 |
+| ss_rclo (ss, low R and C) | 72.0 | 87.5 | 767.1 | 0.021 | 0.021 | 0.93 | 5.6 | 16.83 | 0.117 | 0.79 | 0.42 | 0.018 |
+| ff_rchi (ff, high R and C) | 70.4 | 84.5 | 818.7 | 0.088 | 0.101 | 1.01 | 2.8 | 1.09 | 0.100 | 0.84 | 0.33 | 0.014 |
+
+Limits: as above, and the leaves' rows sa_offset sigma <= 2 mV, dac_dnl <= 0.5 LSB, cap_ratio <= 0.5 %.
+
 An earlier pass on the schematic found the one crossing miss (droop at ff, 1.62 V, 105 C; below),
 kept as the row droop_ff_1v62.
 
@@ -828,6 +848,15 @@ What the drawing taught, beyond each block:
   so it is not their drop; the 3 sigma budget stays missed (0.58 either way; signoff/pending);
   gline's load doubles: dac_line_ns 1167 -> 1527 ns at tt (settle, schematic), settle_ns unchanged
   (775 ns). The array grew to five p-tap rings (LU.2 with the taller rows): 169 x 110 um.
+- RV-7 again with trim_dac drawn (1.0/20 units; bench trim_levels, `signoff sim benches/design.toml
+  trim_levels --samples 0 --corner tt|ss|ff`, 2026-12-26, every leaf extracted): the transfer's level
+  is 3.1 / 2.9 / 3.3 % above the DC level at tt / ss / ff (0.98 / 0.94 / 1.04 LSB at codes 0 and 63,
+  0.49 / 0.47 / 0.49 at 16 and 48), against 1.7-1.9 % with the 0.5/20 units on the schematic; and the
+  reset level of each run now differs from the DC level by up to 0.24 / 0.39 / 0.08 mV at codes 0
+  and 63 (0.05 before): the line, loaded by twice the gate area, is further from its DC level when
+  the bias goes off. The larger units bought DNL (the rows) at the price of the level in a transfer,
+  which no row holds; the model's levels at the range's ends are off by about 1 LSB (0.5 mV), near
+  code 32 (the 60 dies' codes, within about six of it) by at most 0.2 LSB. Not fixed (signoff/pending).
 - `make check` ran only ullint.toml after the leaves' list moved below the line that names their
   configurations (a `:=` assignment expands at once). Fix: the list stands above it.
 
@@ -873,8 +902,10 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   together, ullint's spec check the rest. The calibrate bench is the largest part: 17.2 minutes of
   one core alone at tt (signoff sim, nominal devices, 2026-12-26) against 12.1 with only the core
   drawn; eight runs at once on eight cores stretched each past the 30 minutes that signoff allows a
-  run by default, so the bench may take 60 (minutes = 20). A run before that (commit 44529bd) lost all
-  six calibrate runs to the time-out at about 3240 us of their 4100, 45 m 16 s wall. On a 2-core
+  run by default, so the bench may take 40 minutes in signoff sim (`make demo`) and 120 in signoff
+  run (minutes = 40, times its patience of 3). A run before that (commit 44529bd) lost all six
+  calibrate runs to the time-out at about 3240 us of their 4100, 45 m 16 s wall; `make demo` (signoff
+  sim, 20 minutes at minutes = 20) was cut at 3240 us while `make crossings` shared the machine. On a 2-core
   machine about 110 minutes are to be expected (CPU time over 2), past the 30-minute aim.
 - offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
   Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
