@@ -29,7 +29,8 @@ Integrator law (non-inverting): vout[n+1] = vout[n] + (Cs/Ci)(vin - vcm + Vos), 
 ## Results
 
 Figures from `make check` in a fresh clone by `.ci/run` with an empty HOME (2026-12-26, commit
-0d688fc, 8 cores: 30 m 50 s wall, 214 minutes of CPU): `signoff run` on the seven configurations in
+0d688fc, 8 cores: 30 m 50 s wall, 214 minutes of CPU; again at commit f8ef30e, the same design, with
+every figure the same, 30 m 57 s and 209 minutes beside `make demo`): `signoff run` on the seven configurations in
 signoff/, each drawn leaf alone (ota_cfc, ddsb_bias, tgate, int_caps, trim_dac, sa_comp) and then the
 whole channel (ullint). Verdicts: **SIGNOFF PASS** on all seven. Corners: tt 1.8 V 27 C; ss 1.62 V
 -40 C; ff 1.98 V 105 C. View: **extracted** means every leaf (op-amp, switched bias, switch, capacitor
@@ -91,7 +92,11 @@ DAC's DNL budget at 3 sigma; the comparator's decision at a 0.5 V common mode); 
 
 ![The channel at tt: offset search, then a 10 mV DC input integrated](docs/demo_tt.png)
 
-The plot above is generated: `make demo` (meas/demo.py) draws it from the calibrate bench at tt, @DEMO@
+The plot above is generated: `make demo` (meas/demo.py) draws it from the calibrate bench at tt,
+every leaf extracted, nominal devices, the controller's RTL in d_cosim (2026-12-26, commit f8ef30e,
+19 m 02 s wall beside a CI run): the next stage's samples of vout and the trim code; the search ends
+at code 33 after 195.07 cycles, then the channel integrates 10 mV at 2.50 mV a sample (residual
+offset 0.003 mV). `make demo` prints the controller's code as the simulation reaches it.
 The datasheet's settling and gain curves at tt, ss and ff (`make plots`) and the run behind every
 PNG in docs/ are listed in docs/plots.md.
 

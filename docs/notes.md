@@ -906,7 +906,10 @@ Measured with `signoff sim` on this machine (one ngspice thread a run):
   run (minutes = 40, times its patience of 3). A run before that (commit 44529bd) lost all six
   calibrate runs to the time-out at about 3240 us of their 4100, 45 m 16 s wall; `make demo` (signoff
   sim, 20 minutes at minutes = 20) was cut at 3240 us while `make crossings` shared the machine. On a 2-core
-  machine about 110 minutes are to be expected (CPU time over 2), past the 30-minute aim.
+  machine about 110 minutes are to be expected (CPU time over 2), past the 30-minute aim. Again at
+  commit f8ef30e (calibrate's allowance 40 minutes, docs only otherwise), beside `make demo` on the
+  same machine: 30 m 57 s wall, 12388 s user + 173 s system, green, spec/values.csv the same line for
+  line as at 0d688fc.
 - offset_dc, what took the time: 64 operating points, each by dynamic gmin stepping (about 300
   Newton iterations, 0.2 s at tt). Direct Newton fails even when started from the converged solution:
   a dc sweep of one source standing for the code (bits from behavioural sources) gave the same

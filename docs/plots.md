@@ -12,9 +12,11 @@ Corners as the runs name them: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and c
   stage) from the bias-on edge, the +0.2 V step (solid) and the -0.2 V step (dashed) at tt, ss and
   ff, as the error from the final value (vout 5 ns before p2 opens) in mV, linear inside the 0.1 %
   band (+-0.2 mV) and logarithmic beyond; each corner's printed settle_ns in the legend and as a
-  vertical line: 742.9 / 839.7 / 745.4 ns at tt / ss / ff. Made by `make plots` (meas/plots.py from
+  vertical line: 798.4 / 832.4 / 715.9 ns at tt / ss / ff. Made by `make plots` (meas/plots.py from
   the bench's settle_wave.txt in build/plots/settle-tt, -ss, -ff: `signoff sim signoff/ullint.toml
-  settle --corner X`), 2026-12-25; ota_cfc and ddsb_bias extracted, other cells schematic. The
+  settle --corner X`), 2026-12-26, commit 0d688fc's design; every leaf and the kit's inverters
+  extracted. (The notes below on the tt wave's ringing are from the run of 2026-12-25, with only
+  ota_cfc and ddsb_bias drawn.) The
   script recomputes each corner's settle time from the written wave and refuses a wave whose
   figure differs from the printed settle_ns. At tt the rising step's vout alternates by up to 1.3 mV
   from one 10 ns time point to the next between 700 and 760 ns: the trapezoidal rule's ringing (the
@@ -22,16 +24,16 @@ Corners as the runs name them: tt 1.8 V, 27 C; ss 1.62 V, -40 C, resistors and c
   against 742.9 ns).
 - **docs/gain_vout.png**: the gain bench's open-loop DC gain of ota_cfc (with ddsb_bias, the trim
   DAC at code 32, 2 pF) at each of its 13 output levels from 0.5 to 1.1 V at tt, ss and ff, with the
-  60 dB limit; least 73.29 / 72.13 / 70.25 dB at tt / ss / ff. Made by `make plots` (meas/plots.py
+  60 dB limit; least 73.33 / 72.00 / 70.39 dB at tt / ss / ff. Made by `make plots` (meas/plots.py
   from the bench's gain_curve.txt in build/plots/gain-tt, -ss, -ff: `signoff sim signoff/ullint.toml
-  gain --corner X`), 2026-12-25; ota_cfc and ddsb_bias extracted, the trim DAC schematic. The script
+  gain --corner X`), 2026-12-26; every leaf extracted. The script
   refuses a curve whose least point differs from the printed gain_min_db.
 - **docs/demo_tt.png**: the whole channel at tt from a supply ramp: the next stage's samples of vout
   and the trim code through the offset search, then 10 mV of DC input integrated. Made by `make demo`
   (meas/demo.py from calibrate_wave.txt of `signoff sim signoff/ullint.toml calibrate --corner tt
   --samples 0 --out build/demo`, nominal devices, the controller's RTL in d_cosim), build/demo/demo.png
-  copied to docs/, 2026-12-25; ota_cfc and ddsb_bias extracted, other cells schematic. The run
-  printed cal_cycles 195.07, trim_code 31, residual_mv 0.48 (signed -0.48), step_mv 2.38.
+  copied to docs/, 2026-12-26 (commit f8ef30e); every leaf and the kit's inverters extracted. The run
+  printed cal_cycles 195.07, trim_code 33, residual_mv 0.0035 (signed +0.0035), step_mv 2.50.
 - **docs/ota_cfc_layout.png, docs/ddsb_bias_layout.png**: the drawn blocks' layouts. Made by `make
   layout-png` (layout/plot.py from build/layout/CELL.gds of `make layout`), 2026-12-25.
 - **docs/tgate_layout.png, docs/int_caps_layout.png, docs/trim_dac_layout.png**: the other drawn
