@@ -21,7 +21,10 @@ Figures from the results table below (CI run of 0d688fc, every leaf extracted).
 - average power 7.5 uW at 1.8 V, 27 C, logic included (limit 22 uW)
 - stray-insensitive integrator: 1 pF sampling and 4 pF integrating MIM capacitors, transmission-gate
   switches, a reset T-switch
-- complementary folded-cascode op-amp, DC gain above 70 dB over a 0.5 to 1.1 V output, 2 pF load
+- complementary folded-cascode op-amp, DC gain over a 0.5 to 1.1 V output with 2 pF load at least
+  70.4 dB at the tt, ss and ff corners and at least 64.4 dB over the supply, temperature and
+  passives crossings (least at ff, 1.62 V, 105 C; `make crossings` at 0d688fc, every leaf extracted,
+  docs/notes.md, Crossings); limit 60 dB
 - offset calibration at power-up in 195 cycles (3.9 ms): input-referred offset after trim at most
   0.68 mV over 20 mismatch seeds at each corner (the model; limit 1.5 mV); 0.5 mV trim steps,
   +-15.75 mV range at 27 C

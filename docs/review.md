@@ -60,3 +60,9 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 | LR-2 | the planted fault trim_dac_bit4_swap patched only the schematic, which the drawn channel no longer simulates | tests/faults/trim_dac_bit4_swap.patch changes the schematic and layout/trim_dac.tcl alike (LVS still matches, the extracted netlist carries the slip); trim_dac_top_bits_swap patches the integrator's instance line | fixed: on a patched copy with trim_dac extracted, offset_dc's nominal DNL 66.0 LSB at tt (limit 0.2; signoff sim, 2026-12-26); the faults check of the CI run below |
 | LR-3 | the low-pass breaks CI's time on a 2-core machine | the low-pass top's benches and their CI time | open: ullint_lpf is not built yet |
 | LR-4 | the low-pass rows' f0 and Q depend on how the step is fitted | the low-pass step bench's fit | open: ullint_lpf is not built yet |
+
+## Corrections to the datasheet (DS-1)
+
+| item | finding, in short | answered by | state |
+|---|---|---|---|
+| DS-1 | Features' op-amp gain above 70 dB held at the corners only | Features: least 70.4 dB at the corners, 64.4 dB over the crossings (ff, 1.62 V, 105 C; `make crossings`, 0d688fc, extracted) | fixed; the 60 dB row holds everywhere |
