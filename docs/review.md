@@ -65,4 +65,4 @@ Figures are from `signoff sim` or `signoff run` on this project (2026-12-25), ea
 
 | item | finding, in short | answered by | state |
 |---|---|---|---|
-| DS-1 | Features' op-amp gain above 70 dB held at the corners only | Features: least 70.4 dB at the corners, 64.4 dB over the crossings (ff, 1.62 V, 105 C; `make crossings`, 0d688fc, extracted) | fixed; the 60 dB row holds everywhere |
+| DS-1 | Features' op-amp gain above 70 dB held at the corners only | docs/datasheet.md, Features: the least gain at the corners and over the crossings (`make crossings`, docs/notes.md) | fixed; the 60 dB row holds everywhere |
